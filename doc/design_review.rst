@@ -1,0 +1,154 @@
+Design review
+=============
+
+This is the project's own record of the failing cases found by reviewing the plan, each with the fix that the design
+takes (or the reason there is none) and the test or run that covers it. Rows 1 to 10 are the findings of the design
+review of the first plan. At this point only the layout generator and the well-bias cell ipso_wellbias_1 exist, and
+every bench, fault, block run and characterisation step that is not built yet has its own row in signoff/pending.
+
+Cases from the first review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - 1
+     - The locked typical leakage limit of 1 nA was below the concept's 3.85 nA (tt, 25 C, VDD at 0 V, pin at 1.2 V).
+       VBIAS settles 0.45 V below the pin, which gives MP forward body bias. A kit-like stack still drew 1.46 nA, and a
+       long-channel stack that reached 0.84 nA was 1.6 times slower than sg13g2_ebufn_4 at ss into 300 fF.
+     - high
+     - The typical limit is 5 nA with a written reason, and the worst-case limit is 2000 nA. The kit figure for
+       comparison is corrected to 0.12 to 0.28 nA (the kit Liberty's unit is 1 pW), and the leakage breakdown no longer
+       names MB as the main path.
+     - powerdown bench, rows pd_leak_typ and pd_leak_max at every corner and temperature. Not built yet; listed in
+       signoff/pending.
+   * - 2
+     - With VDD floating, subthreshold current through MP charged the rail. On a rail of 1 pF and 1 GOhm a 400 ns pulse
+       at ff, 125 C lifted VDD to 253 mV and the second bit to 165 mV. With the bus held high the rail settled at 0.26 V
+       (tt, 25 C) and 0.55 V (ff, 125 C).
+     - high
+     - The dead rail is modelled as 10 pF in parallel with 1,000 kit inverters, the pulse train is stated (20 ns rise, 1
+       us high, five pulses), and the float rows run at -40, 25 and 125 C. On that model the concept rail peaked at 4 mV
+       (tt, 25 C) and 19 mV (ff, 125 C).
+     - floatpulse bench, rows float_vdd and float_out. Not built yet; listed in signoff/pending.
+   * - 3
+     - The supply of a live block is removed while the bus is high. On the small rail model the rail sagged only to
+       0.38 V (tt, 25 C) and 0.55 V (125 C), and the second bit rose to 0.53 V. The planned bench started with VDD at
+       0 V and missed the case.
+     - high
+     - None found. On the floatpulse rail model the rail settled at 0.81 to 0.92 V with the plain gate keeper and with a
+       reverse-current comparator on MB, and at 0.81 V (tt, 25 C) with MB removed, because the current flows through MP
+       in weak inversion. A VDD-level detector was not simulated and would have no margin below the lowest live VDD. The
+       case stays open in the ipso-rail architecture, section "Supply removed while the bus is high", with candidates.
+     - floatremoval bench, row float_removal, which stays pending until a fix is shown to work. Not built yet; listed in
+       signoff/pending.
+   * - 4
+     - With the pass PMOS gate on Z, a disabled driver left GP one NMOS threshold below VDD while the bus was high. A
+       bus at 1.32 V then pushed 15 to 35 uA into a live 1.08 V rail for microseconds, and bus turnaround drew 119 uA
+       against 39 uA.
+     - high
+     - The pass PMOS gate moves to a local node K (an NMOS to VSS and a PMOS from Z, both gated by VDD), so GP reaches
+       full VDD while VDD is up. The same case rerun gave 0.2 to 0.55 nA into the lower rail, and power-down leakage
+       stayed at 3.7 nA (tt, 25 C).
+     - mismatch bench, rows mismatch_supply and turnaround. Not built yet; listed in signoff/pending.
+   * - 5
+     - The installed OpenROAD does not route VBIAS as a USE POWER pin (DRT-0307 on a signal net, and skipped as a
+       special net), and the planned DEF check passed an unrouted VBIAS. The pin at x = 0.72 um sat half a pitch off the
+       Metal2 tracks and blocked two of them.
+     - high
+     - VBIAS is a Metal2 pin at x = 2.40 um over the full cell height. The ipso cells of each port sit in one column, so
+       VBIAS joins by abutment. The DEF check fails on any VBIAS pin not joined to its bias cell and is tested on a cut
+       column.
+     - The generator draws this pin in ipso_wellbias_1, and the LEF test checks the VBIAS pin on the 0.48 um x grid. The
+       block run, its routed check and the DEF check with its cut-column test are not built yet; listed in
+       signoff/pending.
+   * - 6
+     - The CI budget on 2 cores added to 61 minutes with no install row. Characterisation needed 1029 runs at 1.3 to 2.5
+       s each, and the folding search had no cap on DRC runs.
+     - high
+     - The folding search makes one kit DRC run per cell over the capped candidates placed side by side, and
+       characterisation makes one ngspice run per index point for every arc. The budget has an install row and a target
+       of 50 minutes on 2 cores, measured with taskset.
+     - .ci/run prints a time stamp per step, and the folding search with one DRC run per cell exists. Characterisation
+       is not built yet; listed in signoff/pending.
+   * - 7
+     - Two NW.b1 gaps of 1.8 um, the edge NWell and a one-finger island make every cell with an island at least 13 sites
+       wide (47.2 um2), which is 2.9 times sg13g2_einvn_2 and 6.5 times sg13g2_buf_1.
+     - medium
+     - The floor is stated in the ipso-rail architecture, section "Cell frame", and every report gives area in um2 and
+       in site-rows beside width. Cells with several bits sharing one island are a candidate for a later step.
+     - The width report lists only ipso_wellbias_1 so far. The area report against the kit is not built yet; listed in
+       signoff/pending.
+   * - 8
+     - An undriven bus floats to 0.3 to 1.1 V, and a powered receiver on it draws 0.4 to 21 uA.
+     - medium
+     - The demonstrator parks the bus with one driver always enabled, and the datasheet states the rule. The row
+       idle_bus stays pending until ipso_bushold_fs_1 exists.
+     - idlebus bench, row idle_bus. Not built yet; listed in signoff/pending.
+   * - 9
+     - The no_bias_keeper fault failed float_vdd at only one of three corners (144 mV at ss, 125 C against 31 mV at tt),
+       and whether it was caught depended on the floating GB node.
+     - medium
+     - A wellbias bench forces VBIAS high with VDD at 0 V. The fault draws 20 to 300 uA there and the good cell under
+       1 nA, so the fault is named against bias_block.
+     - wellbias bench, row bias_block, and the no_bias_keeper fault entry. The cell exists, but the bench and the fault
+       are not built yet; listed in signoff/pending.
+   * - 10
+     - The well_to_vdd fault was named against pd_leak_typ, which the good design could not pass.
+     - medium
+     - The fault is named against pd_leak_max, which the good design passes with margin and the fault exceeds by orders
+       of magnitude.
+     - well_to_vdd fault entry. Not built yet; listed in signoff/pending.
+
+Cases from the second review
+----------------------------
+
+The second review worked from the plan and the specification alone. None of its four cases has been simulated yet, and
+the rule for each is written into the description of its bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 36 26
+
+   * - No.
+     - Case
+     - Rule the design now takes
+     - Status
+   * - 11
+     - Port A is unpowered while port B drives the bus high, and A's VDD then returns. If TE_B comes from A's own rail,
+       it is low or undefined during the ramp, and an unreset flip-flop may keep it low afterwards. With A low, GN rises
+       with VDD and MN pulls against port B, which corrupts traffic and draws contention current. No row ramps VDD up,
+       so sign-off misses this.
+     - An always-on signal must hold TE_B high from before power-down until VDD is valid. A new row, power_up, ramps VDD
+       up with the bus driven high and then low, and limits the pin current and the disturbance on the bus.
+     - Not built yet; the rule is in the bench description and the case is row power_up in signoff/pending.
+   * - 12
+     - The floatpulse edges are far slower than real bus edges (near 0.1 ns) and than the slowest characterised slew
+       (2.5 ns). On a fast rise Z is high before MPK lifts GP, so MP conducts into VDD, and the falling edge returns
+       nothing. Each edge adds about 6 fC (0.2 mA for 30 ps), well under a millivolt on the rail model, so the five
+       pulses pass. At a 100 MHz bus clock one bit pumps 0.6 uA, more than the 0.1 to 0.3 uA that the dead gates leak,
+       and the rail crosses the limit within microseconds.
+     - floatpulse gets a second pulse train at a stated bus clock rate, with fast edges from a live ipso_ebufn_fs_4, run
+       until the peak rail voltage stops rising. The float_vdd and float_out limits stay at 100 mV.
+     - Not built yet; the rule is in the bench description and the case is row floatpulse_fast in signoff/pending.
+   * - 13
+     - floatpulse pulses one bit, but every high bit of a bus feeds the same dead rail. At ff, 125 C one high bit leaks
+       0.57 uA, nearly all into VDD. Because subthreshold current flattens with voltage, the rail model sinks at most
+       about 3 uA at the limit, while 31 high bits of a 32-bit port push about 18 uA. About six high bits push the rail
+       past the limit and back-power the dead block, while the one-bit bench passes.
+     - The bench pulses those 31 bits together, each with its driver and receiver, and keeps the remaining bit as the
+       victim. Both float limits stay as they are.
+     - Not built yet; the rule is in the bench description and the case is row floatpulse_bus in signoff/pending.
+   * - 14
+     - The powerdown bench ramps one bus pin and does not say which. ipso_ebufn_fs_4 draws 3.9 nA at tt, 25 C and
+       passes, but ipso_ebufn_fs_8 has about twice the output PMOS width, scales to 7.0 nA (2 x 3.2 + 0.6) and is never
+       ramped. Receiver inputs with their clamps, and the multiplexer and bus-hold pins, escape in the same way.
+     - The powerdown bench ramps the bus pin of every cell in turn with the other pins at 0 V, and prints the greatest
+       current and the cell it belongs to.
+     - Not built yet; the rule is in the bench description and the case is row powerdown_every_pin in signoff/pending.
