@@ -109,8 +109,8 @@ Cases from the first review
 Cases from the second review
 ----------------------------
 
-The second review worked from the plan and the specification alone. None of its four cases has been simulated yet, and
-the rule for each is written into the description of its bench.
+The second review worked from the plan and the specification alone. None of its four cases has been simulated yet. The
+rule for each is written into its row of signoff/pending until its bench exists.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ the rule for each is written into the description of its bench.
        so sign-off misses this.
      - An always-on signal must hold TE_B high from before power-down until VDD is valid. A new row, power_up, ramps VDD
        up with the bus driven high and then low, and limits the pin current and the disturbance on the bus.
-     - Not built yet; the rule is in the bench description and the case is row power_up in signoff/pending.
+     - Not built yet; the rule and the case are in row power_up in signoff/pending.
    * - 12
      - The floatpulse edges are far slower than real bus edges (near 0.1 ns) and than the slowest characterised slew
        (2.5 ns). On a fast rise Z is high before MPK lifts GP, so MP conducts into VDD, and the falling edge returns
@@ -136,7 +136,7 @@ the rule for each is written into the description of its bench.
        and the rail crosses the limit within microseconds.
      - floatpulse gets a second pulse train at a stated bus clock rate, with fast edges from a live ipso_ebufn_fs_4, run
        until the peak rail voltage stops rising. The float_vdd and float_out limits stay at 100 mV.
-     - Not built yet; the rule is in the bench description and the case is row floatpulse_fast in signoff/pending.
+     - Not built yet; the rule and the case are in row floatpulse_fast in signoff/pending.
    * - 13
      - floatpulse pulses one bit, but every high bit of a bus feeds the same dead rail. At ff, 125 C one high bit leaks
        0.57 uA, nearly all into VDD. Because subthreshold current flattens with voltage, the rail model sinks at most
@@ -144,11 +144,11 @@ the rule for each is written into the description of its bench.
        past the limit and back-power the dead block, while the one-bit bench passes.
      - The bench pulses those 31 bits together, each with its driver and receiver, and keeps the remaining bit as the
        victim. Both float limits stay as they are.
-     - Not built yet; the rule is in the bench description and the case is row floatpulse_bus in signoff/pending.
+     - Not built yet; the rule and the case are in row floatpulse_bus in signoff/pending.
    * - 14
      - The powerdown bench ramps one bus pin and does not say which. ipso_ebufn_fs_4 draws 3.9 nA at tt, 25 C and
        passes, but ipso_ebufn_fs_8 has about twice the output PMOS width, scales to 7.0 nA (2 x 3.2 + 0.6) and is never
        ramped. Receiver inputs with their clamps, and the multiplexer and bus-hold pins, escape in the same way.
      - The powerdown bench ramps the bus pin of every cell in turn with the other pins at 0 V, and prints the greatest
        current and the cell it belongs to.
-     - Not built yet; the rule is in the bench description and the case is row powerdown_every_pin in signoff/pending.
+     - Not built yet; the rule and the case are in row powerdown_every_pin in signoff/pending.

@@ -19,6 +19,7 @@ pub const ROWS: Coord = 2;
 pub struct Choice {
     pub fingers: u32,
     pub gate: GateSide,
+    pub flip: bool,
 }
 
 pub type Option_ = Vec<Choice>;
@@ -32,7 +33,8 @@ pub fn describe(top: &Topology, option: &[Choice]) -> String {
                 GateSide::In => "in",
                 GateSide::Out => "out",
             };
-            format!("{} nf={} gate={}", d.name, c.fingers, side)
+            let flip = if c.flip { " flipped" } else { "" };
+            format!("{} nf={} gate={}{}", d.name, c.fingers, side, flip)
         })
         .collect::<Vec<_>>()
         .join(", ")
@@ -46,9 +48,11 @@ pub fn options(top: &Topology) -> Vec<Option_> {
         for partial in &all {
             for &nf in &d.fingers {
                 for &gate in &d.gate_sides {
-                    let mut o = partial.clone();
-                    o.push(Choice { fingers: nf, gate });
-                    next.push(o);
+                    for &flip in &d.flips {
+                        let mut o = partial.clone();
+                        o.push(Choice { fingers: nf, gate, flip });
+                        next.push(o);
+                    }
                 }
             }
         }
@@ -162,7 +166,8 @@ pub fn build(top: &Topology, profile: &Profile, option: &[Choice]) -> Result<Can
         if d.w % c.fingers as Coord != 0 || (d.w / c.fingers as Coord) % rules::nm("grid") != 0 {
             return Err(format!("{}: w does not split into {} fingers on the grid", d.name, c.fingers));
         }
-        let nets = MosNets { source: &d.s, drain: &d.d, gate: &d.g };
+        let (left, right) = if c.flip { (&d.d, &d.s) } else { (&d.s, &d.d) };
+        let nets = MosNets { source: left, drain: right, gate: &d.g };
         let mut block = device::mos(c.fingers, d.w / c.fingers as Coord, d.l, d.is_pmos(), &nets)
             .map_err(|e| format!("{}: {e}", d.name))?;
         // gate bar toward the VDD rail: top in the lower tier, bottom in the upper

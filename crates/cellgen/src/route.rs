@@ -1,8 +1,5 @@
 //! Maze router on a 10 nm grid over Metal1 and Metal2, one net at a time.
 
-use std::cmp::Reverse;
-use std::collections::BinaryHeap;
-
 use layout::{sg13g2, Coord, Layer, Rect};
 
 use crate::device::Shape;
@@ -61,6 +58,7 @@ fn m1_space(rect: &Rect) -> Coord {
     }
 }
 
+#[derive(Debug)]
 pub struct Routed {
     pub shapes: Vec<Shape>,
     pub cost: u64,
@@ -229,10 +227,12 @@ impl Router {
         wire_blocked: &[bool],
         via_blocked: &[bool],
     ) -> Option<(Vec<usize>, u32)> {
+        // state = node * 3 + axis: 0 horizontal, 1 vertical, 2 start or after a via
+        const NONE: u32 = u32::MAX;
         let planes = 2 * self.nx * self.ny;
-        // state = node * 5 + direction (0..4 moves, 4 start)
-        let mut dist = vec![u32::MAX; planes * 5];
-        let mut from = vec![usize::MAX; planes * 5];
+        let plane_size = self.nx * self.ny;
+        let mut dist = vec![NONE; planes * 3];
+        let mut from = vec![NONE; planes * 3];
         let mut is_target = vec![false; planes];
         for t in targets {
             for n in self.nodes_in(t) {
@@ -241,29 +241,60 @@ impl Router {
                 }
             }
         }
-        let mut heap = BinaryHeap::new();
+
+        // A* on a bucket queue; the Manhattan distance to the nearest target at the
+        // Metal1 step cost is a consistent estimate
+        let goals: Vec<Rect> = targets.iter().map(|t| t.rect).collect();
+        let estimate = |node: usize| -> u32 {
+            let rest = node % plane_size;
+            let x = (rest % self.nx) as Coord * STEP;
+            let y = (rest / self.nx) as Coord * STEP;
+            goals
+                .iter()
+                .map(|g| {
+                    let dx = (g.x0 - x).max(x - g.x1).max(0);
+                    let dy = (g.y0 - y).max(y - g.y1).max(0);
+                    ((dx + dy) / STEP) as u32 * M1_STEP_COST
+                })
+                .min()
+                .unwrap_or(0)
+        };
+        let mut buckets: Vec<Vec<u32>> = Vec::new();
+        let push = |buckets: &mut Vec<Vec<u32>>, f: u32, state: usize| {
+            let f = f as usize;
+            if buckets.len() <= f {
+                buckets.resize_with(f + 1, Vec::new);
+            }
+            buckets[f].push(state as u32);
+        };
         for s in sources {
             for n in self.nodes_in(s) {
-                if !wire_blocked[n] && dist[n * 5 + 4] != 0 {
-                    dist[n * 5 + 4] = 0;
-                    heap.push(Reverse((0u32, n * 5 + 4)));
+                if !wire_blocked[n] && dist[n * 3 + 2] != 0 {
+                    dist[n * 3 + 2] = 0;
+                    push(&mut buckets, estimate(n), n * 3 + 2);
                 }
             }
         }
-        let plane_size = self.nx * self.ny;
-        while let Some(Reverse((d, state))) = heap.pop() {
-            if d > dist[state] {
+        let mut f = 0;
+        while f < buckets.len() {
+            let Some(state) = buckets[f].pop() else {
+                f += 1;
+                continue;
+            };
+            let state = state as usize;
+            let node = state / 3;
+            let d = dist[state];
+            if d + estimate(node) != f as u32 {
                 continue;
             }
-            let node = state / 5;
-            let direction = state % 5;
+            let axis = state % 3;
             if is_target[node] {
                 let mut path = vec![node];
                 let mut s = state;
-                while from[s] != usize::MAX {
-                    s = from[s];
-                    if *path.last().unwrap() != s / 5 {
-                        path.push(s / 5);
+                while from[s] != NONE {
+                    s = from[s] as usize;
+                    if *path.last().unwrap() != s / 3 {
+                        path.push(s / 3);
                     }
                 }
                 path.reverse();
@@ -274,8 +305,8 @@ impl Router {
             let j = rest / self.nx;
             let i = rest % self.nx;
             let step = if plane == 0 { M1_STEP_COST } else { M2_STEP_COST };
-            let moves: [(isize, isize); 4] = [(1, 0), (-1, 0), (0, 1), (0, -1)];
-            for (m, (di, dj)) in moves.iter().enumerate() {
+            let moves: [(isize, isize, usize); 4] = [(1, 0, 0), (-1, 0, 0), (0, 1, 1), (0, -1, 1)];
+            for (di, dj, move_axis) in moves {
                 let ni = i as isize + di;
                 let nj = j as isize + dj;
                 if ni < 0 || nj < 0 || ni >= self.nx as isize || nj >= self.ny as isize {
@@ -285,26 +316,25 @@ impl Router {
                 if wire_blocked[next] {
                     continue;
                 }
-                let bend = if direction != 4 && direction != m { BEND_COST } else { 0 };
+                let bend = if axis != 2 && axis != move_axis { BEND_COST } else { 0 };
                 let nd = d + step + bend;
-                let ns = next * 5 + m;
+                let ns = next * 3 + move_axis;
                 if nd < dist[ns] {
                     dist[ns] = nd;
-                    from[ns] = state;
-                    heap.push(Reverse((nd, ns)));
+                    from[ns] = state as u32;
+                    push(&mut buckets, nd + estimate(next), ns);
                 }
             }
             // via to the other plane
-            let m1_node = rest;
-            if !via_blocked[m1_node] {
+            if !via_blocked[rest] {
                 let other = if plane == 0 { plane_size + rest } else { rest };
                 if !wire_blocked[other] {
                     let nd = d + VIA_COST;
-                    let ns = other * 5 + 4;
+                    let ns = other * 3 + 2;
                     if nd < dist[ns] {
                         dist[ns] = nd;
-                        from[ns] = state;
-                        heap.push(Reverse((nd, ns)));
+                        from[ns] = state as u32;
+                        push(&mut buckets, nd + estimate(other), ns);
                     }
                 }
             }
@@ -373,5 +403,44 @@ impl Router {
             }
         }
         shapes
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn m1(net: &str, rect: Rect) -> Shape {
+        Shape { layer: sg13g2::METAL1, rect, net: Some(net.into()) }
+    }
+
+    #[test]
+    fn joins_two_straps_around_an_obstacle() {
+        let router = Router::new(4800, 4000);
+        let a = m1("N", Rect::new(1000, 500, 1160, 1500));
+        let b = m1("N", Rect::new(3000, 500, 3160, 1500));
+        let wall = m1("X", Rect::new(2000, 0, 2160, 2500));
+        let routed = router.route_net("N", &[], &[a.clone(), b.clone()], &[wall.clone()]).unwrap();
+        assert!(!routed.shapes.is_empty());
+        for s in routed.shapes.iter().filter(|s| s.layer == sg13g2::METAL1) {
+            assert!(s.rect.gap(&wall.rect) >= rules::nm("M1.b"), "{:?}", s.rect);
+            assert!(s.rect.width().min(s.rect.height()) >= rules::nm("M1.a"));
+        }
+    }
+
+    #[test]
+    fn enclosed_terminal_fails() {
+        let router = Router::new(4800, 4000);
+        let a = m1("N", Rect::new(1000, 500, 1160, 1500));
+        let b = m1("N", Rect::new(3000, 1800, 3160, 2200));
+        let ring = vec![
+            m1("X", Rect::new(2500, 1300, 3700, 1460)),
+            m1("X", Rect::new(2500, 2540, 3700, 2700)),
+            m1("X", Rect::new(2500, 1300, 2660, 2700)),
+            m1("X", Rect::new(3540, 1300, 3700, 2700)),
+            Shape { layer: sg13g2::METAL2, rect: Rect::new(0, 0, 4800, 4000), net: Some("Y".into()) },
+        ];
+        let error = router.route_net("N", &[], &[a, b], &ring).unwrap_err();
+        assert!(error.starts_with("net N: no route"), "{error}");
     }
 }

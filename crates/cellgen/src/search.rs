@@ -217,6 +217,13 @@ mod tests {
     }
 
     #[test]
+    fn narrowest_clean_candidate_wins_in_either_order() {
+        let clean = vec![Verdict::Clean, Verdict::Clean];
+        assert_eq!(pick(&[NARROW, WIDE], &clean), Some(0));
+        assert_eq!(pick(&[WIDE, NARROW], &clean), Some(1));
+    }
+
+    #[test]
     fn no_clean_candidate_keeps_nothing() {
         let verdicts = vec![Verdict::Dirty(vec!["M1.b".into()]), Verdict::NotRun];
         assert_eq!(pick(&[NARROW, WIDE], &verdicts), None);

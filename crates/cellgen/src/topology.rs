@@ -43,6 +43,8 @@ pub struct Device {
     pub tier: Tier,
     pub fingers: Vec<u32>,
     pub gate_sides: Vec<GateSide>,
+    /// Diffusion orders tried: false puts the source leftmost.
+    pub flips: Vec<bool>,
     pub line: usize,
 }
 
@@ -84,6 +86,8 @@ struct RawDevice {
     fingers: Option<Vec<u32>>,
     #[serde(default)]
     gate: Option<Vec<Spanned<String>>>,
+    #[serde(default)]
+    flip: Option<Vec<bool>>,
 }
 
 #[derive(Debug, PartialEq)]
@@ -231,6 +235,10 @@ impl Topology {
                 tier,
                 fingers,
                 gate_sides,
+                flips: match &d.flip {
+                    Some(f) if !f.is_empty() => f.clone(),
+                    _ => vec![false],
+                },
                 line: line_of(text, start),
             });
         }

@@ -78,3 +78,43 @@ fn profile_without_nwell_fails() {
 fn missing_kit_gds_fails() {
     assert!(profile::read_profile(Path::new("/nonexistent/sg13g2_stdcell.gds")).is_err());
 }
+
+#[test]
+fn one_finger_island_width_is_the_architecture_floor() {
+    // edge NWell 0.62 - 0.24, two NW.b1 gaps and one contacted PMOS finger in its NWell:
+    // 0.38 + 1.80 + (0.81 + 2 x 0.31) + 1.80 + 0.38 = 5.79 um, so 13 sites of 0.48 um
+    let candidate = first_candidate();
+    assert_eq!(candidate.width, 13 * 480);
+    let area_um2 = candidate.width as f64 * candidate.height as f64 / 1e6;
+    assert!((area_um2 - 47.1744).abs() < 1e-9);
+}
+
+#[test]
+fn malformed_topology_writes_nothing() {
+    let out = std::env::temp_dir().join(format!("cellgen_malformed_{}", std::process::id()));
+    let cell = out.join("cells/ipso_case_1");
+    std::fs::create_dir_all(&cell).unwrap();
+    let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/topology/unknown_device.toml");
+    std::fs::copy(&case, cell.join("topology.toml")).unwrap();
+    let run = std::process::Command::new(env!("CARGO_BIN_EXE_cellgen"))
+        .current_dir(&out)
+        .args(["--out", ".", "build", "ipso_case_1"])
+        .output()
+        .unwrap();
+    let message = String::from_utf8_lossy(&run.stderr).to_string();
+    let written: Vec<_> = ["build", "lef", "reports"].iter().filter(|d| out.join(d).exists()).collect();
+    std::fs::remove_dir_all(&out).ok();
+    assert!(!run.status.success());
+    assert!(message.contains("cells/ipso_case_1/topology.toml:18:"), "{message}");
+    assert!(written.is_empty(), "written: {written:?}");
+}
+
+#[test]
+fn other_kit_is_refused_by_the_generator() {
+    let run = std::process::Command::new(env!("CARGO_BIN_EXE_cellgen"))
+        .args(["--kit", "nokit", "site"])
+        .output()
+        .unwrap();
+    assert!(!run.status.success());
+    assert!(String::from_utf8_lossy(&run.stderr).contains("unsupported kit 'nokit'"));
+}
