@@ -129,7 +129,7 @@ fn build_cell(args: &Args, root: &Path, profile: &profile::Profile, name: &str) 
         let markers = search::run_drc(root, &gds, &top_name, &work.join("drc"))?;
         let broken = search::map_markers(&markers, &widths)?;
         for (k, rules) in broken.into_iter().enumerate() {
-            verdicts[k] = if rules.is_empty() { Verdict::Clean } else { Verdict::Dirty(rules) };
+            verdicts[k] = Verdict::from_rules(rules);
         }
     }
     let widths: Vec<i64> = drawn.iter().map(|c| c.width).collect();

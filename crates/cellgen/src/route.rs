@@ -126,16 +126,19 @@ impl Router {
         let m1_edge = self.side_margin_m1 + m1_half();
         let m2_edge = self.side_margin_m2 + m2_half();
         let m2_end = self.end_margin_m2 + m2_half();
+        let pad_edge = (self.side_margin_m1 + m1_pad_half()).max(self.side_margin_m2 + m2_pad_half());
+        let pad_end = self.end_margin_m2 + m2_pad_half();
         for j in 0..self.ny {
             for i in 0..self.nx {
                 let x = i as Coord * STEP;
                 let y = j as Coord * STEP;
                 if x < m1_edge || x > self.width - m1_edge {
                     wire_blocked[self.index(Plane::M1, i, j)] = true;
-                    via_blocked[self.index(Plane::M1, i, j)] = true;
                 }
                 if x < m2_edge || x > self.width - m2_edge || y < m2_end || y > self.height - m2_end {
                     wire_blocked[self.index(Plane::M2, i, j)] = true;
+                }
+                if x < pad_edge || x > self.width - pad_edge || y < pad_end || y > self.height - pad_end {
                     via_blocked[self.index(Plane::M1, i, j)] = true;
                 }
             }

@@ -25,6 +25,15 @@ pub enum Verdict {
 }
 
 impl Verdict {
+    /// Verdict of a candidate from the rules its markers broke.
+    pub fn from_rules(rules: Vec<String>) -> Verdict {
+        if rules.is_empty() {
+            Verdict::Clean
+        } else {
+            Verdict::Dirty(rules)
+        }
+    }
+
     pub fn text(&self) -> String {
         match self {
             Verdict::Clean => "clean".into(),
@@ -196,10 +205,7 @@ mod tests {
         let broken = map_markers(&markers, &[NARROW, WIDE]).unwrap();
         assert_eq!(broken[0], vec!["M1.b".to_string(), "NW.b1".to_string()]);
         assert!(broken[1].is_empty());
-        let verdicts: Vec<Verdict> = broken
-            .into_iter()
-            .map(|b| if b.is_empty() { Verdict::Clean } else { Verdict::Dirty(b) })
-            .collect();
+        let verdicts: Vec<Verdict> = broken.into_iter().map(Verdict::from_rules).collect();
         assert_eq!(pick(&[NARROW, WIDE], &verdicts), Some(1));
     }
 
@@ -209,10 +215,7 @@ mod tests {
         let broken = map_markers(&markers, &[NARROW, WIDE]).unwrap();
         assert!(broken[0].is_empty());
         assert_eq!(broken[1], vec!["Gat.b".to_string()]);
-        let verdicts: Vec<Verdict> = broken
-            .into_iter()
-            .map(|b| if b.is_empty() { Verdict::Clean } else { Verdict::Dirty(b) })
-            .collect();
+        let verdicts: Vec<Verdict> = broken.into_iter().map(Verdict::from_rules).collect();
         assert_eq!(pick(&[NARROW, WIDE], &verdicts), Some(0));
     }
 

@@ -118,3 +118,21 @@ fn other_kit_is_refused_by_the_generator() {
     assert!(!run.status.success());
     assert!(String::from_utf8_lossy(&run.stderr).contains("unsupported kit 'nokit'"));
 }
+
+#[test]
+fn inner_metal_keeps_off_the_cell_edges() {
+    let top = wellbias();
+    let p = kit_profile();
+    for option in generate::options(&top) {
+        let Ok(c) = generate::build(&top, &p, &option) else { continue };
+        let rails: Vec<Rect> = c.pins.vdd.iter().chain(c.pins.vss.iter()).copied().collect();
+        for r in c.cell.on(sg13g2::METAL1).filter(|r| !rails.contains(r)) {
+            assert!(r.x0 >= rules::nm("M1.b") && r.x1 <= c.width - rules::nm("M1.b"), "{r:?}");
+        }
+        for r in c.cell.on(sg13g2::METAL2).filter(|r| **r != c.pins.vbias) {
+            let space = rules::nm("Mn.b");
+            assert!(r.x0 >= space && r.x1 <= c.width - space, "{r:?}");
+            assert!(r.y0 >= space && r.y1 <= c.height - space, "{r:?}");
+        }
+    }
+}
