@@ -22,7 +22,7 @@ pub struct Choice {
     pub flip: bool,
 }
 
-pub type Option_ = Vec<Choice>;
+pub type Folding = Vec<Choice>;
 
 pub fn describe(top: &Topology, option: &[Choice]) -> String {
     top.devices
@@ -41,8 +41,8 @@ pub fn describe(top: &Topology, option: &[Choice]) -> String {
 }
 
 /// Every combination of the devices' folding options.
-pub fn options(top: &Topology) -> Vec<Option_> {
-    let mut all: Vec<Option_> = vec![Vec::new()];
+pub fn options(top: &Topology) -> Vec<Folding> {
+    let mut all: Vec<Folding> = vec![Vec::new()];
     for d in &top.devices {
         let mut next = Vec::new();
         for partial in &all {
@@ -72,7 +72,7 @@ pub struct Pins {
 
 #[derive(Clone, Debug)]
 pub struct Candidate {
-    pub option: Option_,
+    pub option: Folding,
     pub width: Coord,
     pub height: Coord,
     pub cell: Cell,
