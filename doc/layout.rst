@@ -50,8 +50,9 @@ Metal1 and Metal2. It keeps every wire its spacing from other nets, inner Metal1
 Metal2 off the top and bottom edges, so cells abut and stack. Gaps below the spacing rule between shapes of one net are
 filled afterwards.
 
-The folding search lays out every combination of finger count, gate side and diffusion order, sorts the candidates by
-width and routed length, checks the narrowest eight in one run of the kit's KLayout deck (no density rules), and keeps
+The folding search lays out every combination of the finger counts, gate sides and diffusion orders that the topology
+lists for each device (both gate sides and the source-first order where it lists none), sorts the candidates by width
+and routed length, checks the narrowest eight in one run of the kit's KLayout deck (no density rules), and keeps
 the narrowest clean one. Each option and its verdict is in the folding report (reports/folding.md).
 
 ipso_wellbias_1

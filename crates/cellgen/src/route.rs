@@ -81,19 +81,24 @@ impl Router {
         (plane as usize * self.ny + j) * self.nx + i
     }
 
-    fn mark(&self, map: &mut [bool], plane: Plane, r: &Rect) {
-        let i0 = ((r.x0 + STEP - 1).div_euclid(STEP)).max(0) as usize;
-        let j0 = ((r.y0 + STEP - 1).div_euclid(STEP)).max(0) as usize;
-        let i1 = (r.x1.div_euclid(STEP)).min(self.nx as Coord - 1);
-        let j1 = (r.y1.div_euclid(STEP)).min(self.ny as Coord - 1);
-        if i1 < 0 || j1 < 0 {
-            return;
-        }
-        for j in j0..=j1 as usize {
-            for i in i0..=i1 as usize {
-                let k = self.index(plane, i, j);
-                map[k] = true;
+    /// Grid nodes of one plane inside a rectangle; none for an inverted one.
+    fn nodes(&self, plane: Plane, r: &Rect) -> Vec<usize> {
+        let i0 = (r.x0 + STEP - 1).div_euclid(STEP).max(0);
+        let j0 = (r.y0 + STEP - 1).div_euclid(STEP).max(0);
+        let i1 = r.x1.div_euclid(STEP).min(self.nx as Coord - 1);
+        let j1 = r.y1.div_euclid(STEP).min(self.ny as Coord - 1);
+        let mut nodes = Vec::new();
+        for j in j0..=j1 {
+            for i in i0..=i1 {
+                nodes.push(self.index(plane, i as usize, j as usize));
             }
+        }
+        nodes
+    }
+
+    fn mark(&self, map: &mut [bool], plane: Plane, r: &Rect) {
+        for k in self.nodes(plane, r) {
+            map[k] = true;
         }
     }
 
@@ -207,20 +212,7 @@ impl Router {
         let half = if plane == Plane::M1 { m1_half() } else { m2_half() };
         let s = shape.rect;
         let r = Rect { x0: s.x0 + half, y0: s.y0 + half, x1: s.x1 - half, y1: s.y1 - half };
-        if r.x0 > r.x1 || r.y0 > r.y1 {
-            return Vec::new();
-        }
-        let i0 = ((r.x0 + STEP - 1).div_euclid(STEP)).max(0);
-        let j0 = ((r.y0 + STEP - 1).div_euclid(STEP)).max(0);
-        let i1 = r.x1.div_euclid(STEP).min(self.nx as Coord - 1);
-        let j1 = r.y1.div_euclid(STEP).min(self.ny as Coord - 1);
-        let mut nodes = Vec::new();
-        for j in j0..=j1 {
-            for i in i0..=i1 {
-                nodes.push(self.index(plane, i as usize, j as usize));
-            }
-        }
-        nodes
+        self.nodes(plane, &r)
     }
 
     fn search(
