@@ -63,13 +63,17 @@ fn header() -> LefLibrary {
 }
 
 /// lef21 0.2 ends the MACRO and SITE lines and the SITE's END line with ';', which
-/// LEF readers (lef21's own too) refuse, so those semicolons are removed.
+/// LEF readers (lef21's own too) refuse, so those semicolons are removed. It also
+/// writes some statements (the SITE's CLASS) with no space before the ';', which
+/// OpenROAD refuses, so a space is put in.
 fn mend(text: &str, keyword: &str, name: &str) -> String {
     text.lines()
         .map(|line| {
             let bare = line.trim_end().trim_end_matches(';').trim_end();
             if bare == format!("{keyword} {name}") || (keyword == "SITE" && bare == format!("END {name}")) {
                 bare.to_string()
+            } else if let Some(head) = line.strip_suffix(';').filter(|h| !h.ends_with(char::is_whitespace)) {
+                format!("{head} ;")
             } else {
                 line.to_string()
             }
