@@ -4,7 +4,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-CELLS := ipso_wellbias_1
+CELLS := ipso_wellbias_1 ipso_ebufn_fs_4
 CELLGEN := target/release/cellgen
 JOBS ?= $(shell nproc)
 SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
@@ -16,10 +16,11 @@ all: views signoff
 $(CELLGEN): $(SOURCES)
 	cargo build --release --locked -p cellgen
 
-# site LEF, then layout, folding search, GDS, LEF and the folding report
+# site LEF, then layout, folding search, GDS, LEF, the folding report and the area report
 views: $(CELLGEN)
 	$(CELLGEN) site
 	$(CELLGEN) --jobs $(JOBS) build $(CELLS)
+	$(CELLGEN) area $(CELLS)
 
 test:
 	cargo test --release --locked --workspace

@@ -3,8 +3,9 @@ Design review
 
 This is the project's own record of the failing cases found by reviewing the plan, each with the fix that the design
 takes (or the reason there is none) and the test or run that covers it. Rows 1 to 10 are the findings of the design
-review of the first plan. At this point only the layout generator and the well-bias cell ipso_wellbias_1 exist, and
-every bench, fault, block run and characterisation step that is not built yet has its own row in signoff/pending.
+review of the first plan, and rows P1 to P3 those of the review of the placement change. At this point the layout
+generator and the layouts of the well-bias cell ipso_wellbias_1 and the driver ipso_ebufn_fs_4 exist, and every cell,
+bench, fault, block run and characterisation step that is not built yet has its own row in signoff/pending.
 
 Cases from the first review
 ---------------------------
@@ -152,3 +153,48 @@ rule for each is written into its row of signoff/pending until its bench exists.
      - The powerdown bench ramps the bus pin of every cell in turn with the other pins at 0 V, and prints the greatest
        current and the cell it belongs to.
      - Not built yet; the rule and the case are in row powerdown_every_pin in signoff/pending.
+
+Cases from the review of the placement change
+---------------------------------------------
+
+The generator as first built placed one device per column and tier and could not place the driver. The placement now
+works in strips (doc/layout.rst), and the review of that change found the three cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - P1
+     - A draft rule let the placer put a PMOS with source on VDD in the island or in an edge well, whichever was
+       narrower. For the EN inverter PMOS the island won, so the extracted bulk became VBIAS while the hand-written
+       schematic says VDD, and a change of W or fingers could flip the choice.
+     - high
+     - The topology and the schematic give every PMOS its bulk net, and the placer puts the device in the well of that
+       net (VBIAS: island, VDD: the right edge well). A PMOS place names only its tier, so the topology cannot choose
+       a well either.
+     - generator test every_pmos_sits_in_the_well_of_its_bulk_net, on a 17-device driver topology in every
+       combination, topology tests wells_follow_the_bulk_net and pmos_place_names_only_a_tier, and signoff's lvs on
+       ipso_ebufn_fs_4 in .ci/run.
+   * - P2
+     - The same rule admitted MP and MB to a VDD well. MP (1.12 um) in a VDD well drew 16.7 mA at tt with VDD at 0 V
+       and the pin at 1.2 V, against 3.8 nA in the island.
+     - high
+     - No p+ diffusion on a net that can follow a bus pin or VBIAS while VDD is lost sits in a VDD well. Those nets
+       are the bus pins, VBIAS, and every net that a PMOS gated by VDD joins to one of them (GP through MPK and K
+       through the K PMOS in the driver, GB through MK in the bias cell). The topology reader refuses such a device
+       with a message that names the device, the net and the rule.
+     - topology tests bus_pin_diffusion_in_a_vdd_well_is_refused (MP), keeper_node_in_a_vdd_well_is_refused (MTP)
+       and vbias_diffusion_in_a_vdd_well_is_refused (MB). The powerdown and wellbias benches and the well_to_vdd
+       fault are not built yet (signoff/pending).
+   * - P3
+     - The VBIAS pin at x = 2.30 to 2.50 um must lie over the island, so the left gap holds at most 1.30 um of active.
+       A two-finger NMOS strip in the left column moved the island past the pin.
+     - medium
+     - The left column holds one vertical-gate finger per tier or a stack of horizontal-gate fingers, and the search
+       refuses a wider left strip with the VBIAS message. Everything that widens the cell goes right of the island.
+     - generator test wide_left_strip_is_refused_with_the_vbias_message

@@ -8,7 +8,9 @@ use lef21::{
     LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefSite, LefSiteClass, LefSymmetry,
 };
 
-use crate::generate::{Candidate, VBIAS_X};
+use crate::generate::Candidate;
+use crate::place::VBIAS_X;
+use crate::topology::Direction;
 
 pub const SITE: &str = "ipso_dbl";
 /// Signal pin track pitch in y and Metal2 pitch in x.
@@ -99,8 +101,13 @@ pub fn site_lef(width: Coord, height: Coord) -> Result<String, String> {
 pub fn macro_lef(name: &str, candidate: &Candidate) -> Result<String, String> {
     let pins = &candidate.pins;
     let mut lef_pins = Vec::new();
-    for (signal, rects) in &pins.signals {
-        lef_pins.push(pin(signal, LefPinDirection::Input, LefPinUse::Signal, "Metal1", rects));
+    for (signal, (direction, rects)) in &pins.signals {
+        let direction = match direction {
+            Direction::Input => LefPinDirection::Input,
+            Direction::Output => LefPinDirection::Output { tristate: false },
+            Direction::Bus => LefPinDirection::Output { tristate: true },
+        };
+        lef_pins.push(pin(signal, direction, LefPinUse::Signal, "Metal1", rects));
     }
     lef_pins.push(pin("VBIAS", LefPinDirection::Inout, LefPinUse::Power, "Metal2", &[pins.vbias]));
     lef_pins.push(pin("VDD", LefPinDirection::Inout, LefPinUse::Power, "Metal1", &pins.vdd));
@@ -112,7 +119,7 @@ pub fn macro_lef(name: &str, candidate: &Candidate) -> Result<String, String> {
         .iter()
         .chain(pins.vss.iter())
         .chain(std::iter::once(&pins.vbias))
-        .chain(pins.signals.values().flatten())
+        .chain(pins.signals.values().flat_map(|(_, r)| r))
         .copied()
         .collect();
     let mut obs = Vec::new();
@@ -151,9 +158,12 @@ pub fn macro_lef(name: &str, candidate: &Candidate) -> Result<String, String> {
     Ok(mend(&text, "MACRO", name))
 }
 
-/// Signal pin centres on the y track grid and the VBIAS pin on the Metal2 x grid.
+/// Every signal pin starts with a pad that holds a Via1, centred on a track crossing (0.48 um
+/// in x, 0.42 um in y), and the VBIAS pin lies on its Metal2 track.
 pub fn check_pin_grid(path: &std::path::Path) -> Result<(), Vec<String>> {
     let library = LefLibrary::open(path).map_err(|e| vec![format!("{}: LEF unreadable: {e:?}", path.display())])?;
+    let nm = |v: LefDecimal| -> Coord { (v * LefDecimal::from(1000)).round().to_string().parse().unwrap() };
+    let via_pad = (rules::nm("V1.a") + 2 * rules::nm("V1.c1"), rules::nm("V1.a") + 2 * rules::nm("V1.c"));
     let mut problems = Vec::new();
     if library.macros.is_empty() {
         problems.push("no MACRO".to_string());
@@ -162,27 +172,38 @@ pub fn check_pin_grid(path: &std::path::Path) -> Result<(), Vec<String>> {
         let mut saw_vbias = false;
         for p in &m.pins {
             let power = matches!(p.use_, Some(LefPinUse::Power) | Some(LefPinUse::Ground));
+            let mut rects = Vec::new();
             for port in &p.ports {
                 for layer in &port.layers {
                     for g in &layer.geometries {
-                        let LefGeometry::Shape(LefShape::Rect(a, b)) = g else {
-                            problems.push(format!("{} {}: pin shape is not a rectangle", m.name, p.name));
-                            continue;
-                        };
-                        let centre = |u: LefDecimal, v: LefDecimal| -> Coord {
-                            ((u + v) * LefDecimal::from(500)).round().to_string().parse().unwrap()
-                        };
-                        let cx = centre(a.x, b.x);
-                        let cy = centre(a.y, b.y);
-                        if p.name == "VBIAS" {
-                            saw_vbias = true;
-                            if cx % X_PITCH != 0 || cx != VBIAS_X {
-                                problems.push(format!("{} VBIAS: centre x = {cx} nm is off the {X_PITCH} nm grid or not at {VBIAS_X} nm", m.name));
+                        match g {
+                            LefGeometry::Shape(LefShape::Rect(a, b)) => {
+                                rects.push(Rect::new(nm(a.x), nm(a.y), nm(b.x), nm(b.y)))
                             }
-                        } else if !power && cy % Y_PITCH != 0 {
-                            problems.push(format!("{} {}: centre y = {cy} nm is off the {Y_PITCH} nm grid", m.name, p.name));
+                            _ => problems.push(format!("{} {}: pin shape is not a rectangle", m.name, p.name)),
                         }
                     }
+                }
+            }
+            let Some(first) = rects.first() else {
+                problems.push(format!("{} {}: pin has no shape", m.name, p.name));
+                continue;
+            };
+            let (cx, cy) = ((first.x0 + first.x1) / 2, (first.y0 + first.y1) / 2);
+            if p.name == "VBIAS" {
+                saw_vbias = true;
+                if cx % X_PITCH != 0 || cx != VBIAS_X {
+                    problems.push(format!("{} VBIAS: centre x = {cx} nm is off the {X_PITCH} nm grid or not at {VBIAS_X} nm", m.name));
+                }
+            } else if !power {
+                if cy % Y_PITCH != 0 {
+                    problems.push(format!("{} {}: pad centre y = {cy} nm is off the {Y_PITCH} nm grid", m.name, p.name));
+                }
+                if cx % X_PITCH != 0 {
+                    problems.push(format!("{} {}: pad centre x = {cx} nm is off the {X_PITCH} nm grid", m.name, p.name));
+                }
+                if first.width().max(first.height()) < via_pad.0 || first.width().min(first.height()) < via_pad.1 {
+                    problems.push(format!("{} {}: pad is too small for a Via1", m.name, p.name));
                 }
             }
         }
@@ -214,7 +235,19 @@ mod tests {
     #[test]
     fn signal_pin_off_the_y_grid_fails() {
         let problems = check_pin_grid(&case("signal_off_grid.lef")).unwrap_err();
-        assert!(problems.iter().any(|p| p.contains(" A: centre y")), "{problems:?}");
+        assert!(problems.iter().any(|p| p.contains(" A: pad centre y")), "{problems:?}");
+    }
+
+    #[test]
+    fn signal_pad_off_the_x_grid_fails() {
+        let problems = check_pin_grid(&case("signal_off_x_grid.lef")).unwrap_err();
+        assert!(problems.iter().any(|p| p.contains(" A: pad centre x")), "{problems:?}");
+    }
+
+    #[test]
+    fn signal_pad_without_room_for_a_via_fails() {
+        let problems = check_pin_grid(&case("signal_pad_small.lef")).unwrap_err();
+        assert!(problems.iter().any(|p| p.contains(" A: pad is too small")), "{problems:?}");
     }
 
     #[test]

@@ -1,6 +1,9 @@
+pub mod area;
 pub mod device;
+pub mod frame;
 pub mod generate;
 pub mod lefout;
+pub mod place;
 pub mod profile;
 pub mod route;
 pub mod search;

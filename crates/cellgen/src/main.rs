@@ -3,13 +3,15 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use cellgen::generate::{self, Candidate};
+use cellgen::generate::{self, Candidate, Fingers};
 use cellgen::lefout;
 use cellgen::profile;
 use cellgen::search::{self, Verdict};
 use cellgen::topology::Topology;
+use layout::Coord;
 
 const USAGE: &str = "usage: cellgen [--kit NAME] [--count N] [--jobs N] [--out DIR] build CELL...
+       cellgen [--kit NAME] [--out DIR] area CELL...
        cellgen [--kit NAME] site";
 
 struct Args {
@@ -81,66 +83,114 @@ struct CellResult {
     kept: Option<usize>,
 }
 
+/// Lays out and routes combinations in order, `jobs` at a time, until `count` are routed.
+fn route_in_order(
+    top: &Topology,
+    profile: &profile::Profile,
+    order: &[Fingers],
+    count: usize,
+    jobs: usize,
+    spare: u32,
+) -> Vec<Result<Candidate, String>> {
+    let mut results = Vec::new();
+    let mut routed = 0;
+    for batch in order.chunks(jobs.max(1)) {
+        if routed >= count {
+            break;
+        }
+        let built: Vec<Result<Candidate, String>> = std::thread::scope(|scope| {
+            let handles: Vec<_> = batch
+                .iter()
+                .map(|fingers| scope.spawn(move || generate::build(top, profile, fingers, spare)))
+                .collect();
+            handles.into_iter().map(|h| h.join().expect("layout worker panicked")).collect()
+        });
+        for result in built {
+            if routed < count {
+                routed += result.is_ok() as usize;
+                results.push(result);
+            }
+        }
+    }
+    results
+}
+
 fn build_cell(args: &Args, root: &Path, profile: &profile::Profile, name: &str) -> Result<CellResult, String> {
     let top = Topology::read(&Path::new("cells").join(name).join("topology.toml")).map_err(|e| e.0)?;
     if top.cell != name {
         return Err(format!("cells/{name}/topology.toml names cell {}", top.cell));
     }
 
-    // lay out every option, narrowest first
-    let all = generate::options(&top);
-    let workers = args.jobs.min(all.len()).max(1);
-    let mut results: Vec<(usize, Result<Candidate, String>)> = std::thread::scope(|scope| {
-        let handles: Vec<_> = (0..workers)
-            .map(|w| {
-                let (top, all) = (&top, &all);
-                scope.spawn(move || {
-                    (w..all.len())
-                        .step_by(workers)
-                        .map(|k| (k, generate::build(top, profile, &all[k])))
-                        .collect::<Vec<_>>()
-                })
-            })
-            .collect();
-        handles.into_iter().flat_map(|h| h.join().expect("layout worker panicked")).collect()
-    });
-    results.sort_by_key(|(k, _)| *k);
-    let mut drawn: Vec<Candidate> = Vec::new();
-    let mut failed: Vec<(String, Verdict)> = Vec::new();
-    for (k, result) in results {
-        match result {
-            Ok(c) => drawn.push(c),
-            Err(reason) => failed.push((generate::describe(&top, &all[k]), Verdict::Failed(reason))),
+    // place every combination, then sort by width and wiring estimate
+    let all = generate::combinations(&top)?;
+    let mut rows: Vec<(String, i64, Verdict)> = Vec::new();
+    let mut placed: Vec<(Coord, u64, Fingers)> = Vec::new();
+    for fingers in &all {
+        match generate::place(&top, profile, fingers) {
+            Ok(p) => placed.push((p.width, p.estimate, fingers.clone())),
+            Err(reason) => rows.push((generate::describe(&top, fingers), 0, Verdict::Failed(reason))),
         }
     }
-    drawn.sort_by_key(|c| (c.width, c.wire_cost));
-    let run = drawn.len().min(args.count);
+    placed.sort();
+    let order: Vec<Fingers> = placed.iter().map(|(_, _, f)| f.clone()).collect();
 
-    // one DRC run over the narrowest candidates side by side
-    let work = args.out.join("build/search").join(name);
-    std::fs::create_dir_all(&work).map_err(|e| format!("{}: {e}", work.display()))?;
-    let mut verdicts = vec![Verdict::NotRun; drawn.len()];
-    if run > 0 {
-        let widths: Vec<i64> = drawn[..run].iter().map(|c| c.width).collect();
-        let cells: Vec<&layout::Cell> = drawn[..run].iter().map(|c| &c.cell).collect();
+    // route in that order until the candidate count is routed, check them in one DRC run,
+    // and where none is clean, try again with the right gap one site wider
+    let mut drawn: Vec<Candidate> = Vec::new();
+    let mut verdicts: Vec<Verdict> = Vec::new();
+    let mut untried: Vec<(String, i64, Verdict)> = Vec::new();
+    for spare in 0..=generate::MAX_SPARE_SITES {
+        let results = route_in_order(&top, profile, &order, args.count, args.jobs, spare);
+        let tried = results.len();
+        let mut routed: Vec<Candidate> = Vec::new();
+        for (fingers, result) in order.iter().zip(results) {
+            match result {
+                Ok(c) => routed.push(c),
+                Err(reason) if spare == 0 => rows.push((generate::describe(&top, fingers), 0, Verdict::Failed(reason))),
+                Err(_) => {}
+            }
+        }
+        if spare == 0 {
+            untried = placed[tried..]
+                .iter()
+                .map(|(width, _, fingers)| (generate::describe(&top, fingers), *width, Verdict::NotRun))
+                .collect();
+        }
+        if routed.is_empty() {
+            continue;
+        }
+        let widths: Vec<i64> = routed.iter().map(|c| c.width).collect();
+        let cells: Vec<&layout::Cell> = routed.iter().map(|c| &c.cell).collect();
         let top_name = format!("{name}_search");
+        let work = args.out.join("build/search").join(name).join(format!("spare{spare}"));
+        std::fs::create_dir_all(&work).map_err(|e| format!("{}: {e}", work.display()))?;
         let gds = work.join(format!("{top_name}.gds"));
         layout::write_gds(&[search::search_cell(&top_name, &cells, &widths)], &gds).map_err(|e| e.0)?;
         let markers = search::run_drc(root, &gds, &top_name, &work.join("drc"))?;
         let broken = search::map_markers(&markers, &widths)?;
-        for (k, rules) in broken.into_iter().enumerate() {
-            verdicts[k] = Verdict::from_rules(rules);
+        let clean = broken.iter().any(|b| b.is_empty());
+        verdicts.extend(broken.into_iter().map(Verdict::from_rules));
+        drawn.extend(routed);
+        if clean {
+            break;
         }
     }
     let widths: Vec<i64> = drawn.iter().map(|c| c.width).collect();
     let kept = search::pick(&widths, &verdicts);
 
-    let mut rows: Vec<(String, i64, Verdict)> = drawn
+    let mut table: Vec<(String, i64, Verdict)> = drawn
         .iter()
         .zip(&verdicts)
-        .map(|(c, v)| (generate::describe(&top, &c.option), c.width, v.clone()))
+        .map(|(c, v)| {
+            let mut desc = generate::describe(&top, &c.fingers);
+            if c.spare > 0 {
+                desc += &format!(", right gap {} site(s) wider", c.spare);
+            }
+            (desc, c.width, v.clone())
+        })
         .collect();
-    rows.extend(failed.into_iter().map(|(d, v)| (d, 0, v)));
+    table.extend(untried);
+    table.extend(rows);
 
     if let Some(k) = kept {
         let chosen = &drawn[k];
@@ -152,21 +202,25 @@ fn build_cell(args: &Args, root: &Path, profile: &profile::Profile, name: &str) 
         write(&lef_path, &format!("# Generated by cellgen from cells/{name}/topology.toml; do not edit.\n{text}"))?;
         lefout::check_pin_grid(&lef_path).map_err(|p| p.join("\n"))?;
     }
-    Ok(CellResult { name: name.to_string(), rows, kept })
+    Ok(CellResult { name: name.to_string(), rows: table, kept })
 }
 
 fn report(results: &[CellResult], count: usize, site: i64) -> String {
     let mut text = String::from(
         "# Folding search\n\nGenerated by `cellgen build` (crates/cellgen) from the topology files in cells/. \
-Every folding option of a cell is laid out and sorted by width. The narrowest ones, up to ",
+Every combination of the finger counts a topology lists is placed and sorted by width, then by estimated wiring, \
+and routed in that order. The first ",
     );
     text.push_str(&format!(
-        "{count} a cell, are placed side by side in one GDS and checked in one run of the kit's KLayout deck \
-(run_drc.py, no density rules). The narrowest clean option is kept. Options beyond the count are not run, \
-and options that could not be placed or routed are listed with the reason.\n"
+        "{count} routed combinations of a cell are placed side by side in one GDS and checked in one run of the kit's \
+KLayout deck (run_drc.py, no density rules). A combination that does not route is placed again with the right gap \
+up to {} sites wider, and where no routed combination is clean, all are routed and checked again with the gap one \
+site wider. The narrowest clean one is kept. Combinations beyond the count are not run, and those that could not \
+be placed or routed are listed with the reason.\n",
+        generate::MAX_SPARE_SITES
     ));
     for r in results {
-        text.push_str(&format!("\n## {}\n\n| Option | Width (um) | Sites | Verdict |\n|---|---|---|---|\n", r.name));
+        text.push_str(&format!("\n## {}\n\n| Combination | Width (um) | Sites | Verdict |\n|---|---|---|---|\n", r.name));
         for (k, (desc, width, verdict)) in r.rows.iter().enumerate() {
             let kept = if r.kept == Some(k) { " (kept)" } else { "" };
             let (w, s) = if *width > 0 {
@@ -177,7 +231,7 @@ and options that could not be placed or routed are listed with the reason.\n"
             text.push_str(&format!("| {desc} | {w} | {s} | {}{kept} |\n", verdict.text()));
         }
         if r.kept.is_none() {
-            text.push_str("\nNo option is clean, so no layout was written.\n");
+            text.push_str("\nNo combination is clean, so no layout was written.\n");
         }
     }
     text
@@ -190,7 +244,7 @@ fn run() -> Result<(), String> {
     let profile = profile::read_profile(&profile::kit_gds(&root))?;
     match args.command.as_str() {
         "site" => {
-            let text = lefout::site_lef(profile.site_width, generate::ROWS * profile.row_height)?;
+            let text = lefout::site_lef(profile.site_width, cellgen::frame::ROWS * profile.row_height)?;
             write(&args.out.join("lef/ipso_site.lef"), &format!("# Generated by cellgen site; do not edit.\n{text}"))
         }
         "build" => {
@@ -208,6 +262,13 @@ fn run() -> Result<(), String> {
             } else {
                 Err(format!("no clean option for {}", missing.join(", ")))
             }
+        }
+        "area" => {
+            if args.cells.is_empty() {
+                return Err(USAGE.into());
+            }
+            let text = cellgen::area::report(&root, &args.out.join("lef"), &args.cells)?;
+            write(&args.out.join("reports/area.md"), &text)
         }
         other => Err(format!("unknown command '{other}'\n{USAGE}")),
     }

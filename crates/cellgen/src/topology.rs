@@ -1,32 +1,42 @@
-//! Topology files: the devices of a cell, their nets and folding options.
+//! Topology files: the devices of a cell, their nets, tiers and finger counts.
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 use toml::Spanned;
 
 pub const DEVICES: &[&str] = &["sg13_lv_nmos", "sg13_lv_pmos"];
+/// Supply ports; every other port is a signal pin.
+pub const SUPPLIES: &[&str] = &["VDD", "VSS", "VBIAS"];
 
+/// Columns of the cell from left to right.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Column {
+    /// PWell gap between the left edge stub and the island.
     Left,
+    /// NWell island on VBIAS.
     Island,
+    /// PWell gap right of the island.
     Right,
+    /// Right edge NWell on VDD, widened inward.
+    Edge,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Tier {
+    /// Below the VDD rail.
     Lower,
+    /// Above the VDD rail.
     Upper,
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
-pub enum GateSide {
-    /// Gate contact on the side facing the VDD rail.
-    In,
-    /// Gate contact on the side facing a VSS rail.
-    Out,
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    /// Three-state output on a shared bus.
+    Bus,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -42,9 +52,6 @@ pub struct Device {
     pub column: Column,
     pub tier: Tier,
     pub fingers: Vec<u32>,
-    pub gate_sides: Vec<GateSide>,
-    /// Diffusion orders tried: false puts the source leftmost.
-    pub flips: Vec<bool>,
     pub line: usize,
 }
 
@@ -58,6 +65,8 @@ impl Device {
 pub struct Topology {
     pub cell: String,
     pub ports: Vec<String>,
+    /// Signal pins in port order.
+    pub signals: Vec<(String, Direction)>,
     pub devices: Vec<Device>,
     pub path: PathBuf,
 }
@@ -67,6 +76,12 @@ pub struct Topology {
 struct RawTopology {
     cell: String,
     ports: Vec<String>,
+    #[serde(default)]
+    inputs: Vec<String>,
+    #[serde(default)]
+    outputs: Vec<String>,
+    #[serde(default)]
+    bus: Vec<String>,
     device: Vec<Spanned<RawDevice>>,
 }
 
@@ -80,14 +95,10 @@ struct RawDevice {
     d: String,
     g: String,
     s: String,
-    b: String,
+    b: Spanned<String>,
     place: Spanned<String>,
     #[serde(default)]
     fingers: Option<Vec<u32>>,
-    #[serde(default)]
-    gate: Option<Vec<Spanned<String>>>,
-    #[serde(default)]
-    flip: Option<Vec<bool>>,
 }
 
 #[derive(Debug, PartialEq)]
@@ -129,20 +140,43 @@ pub fn parse_length(value: &str) -> Result<i64, String> {
     Ok(nm)
 }
 
-fn parse_place(value: &str) -> Option<(Column, Tier)> {
+fn parse_tier(value: &str) -> Option<Tier> {
+    match value {
+        "lower" => Some(Tier::Lower),
+        "upper" => Some(Tier::Upper),
+        _ => None,
+    }
+}
+
+fn parse_nmos_place(value: &str) -> Option<(Column, Tier)> {
     let (column, tier) = value.split_once('.')?;
     let column = match column {
         "left" => Column::Left,
-        "island" => Column::Island,
         "right" => Column::Right,
         _ => return None,
     };
-    let tier = match tier {
-        "lower" => Tier::Lower,
-        "upper" => Tier::Upper,
-        _ => return None,
-    };
-    Some((column, tier))
+    Some((column, parse_tier(tier)?))
+}
+
+/// Nets that may sit at a bus pin's or VBIAS's level while VDD is lost: the bus pins,
+/// VBIAS, and every net a PMOS gated by VDD joins to one of them, because such a PMOS
+/// conducts once VDD falls.
+pub fn nets_following_bus(bus: &[String], devices: &[Device]) -> BTreeSet<String> {
+    let mut nets: BTreeSet<String> = bus.iter().cloned().collect();
+    nets.insert("VBIAS".into());
+    loop {
+        let mut grew = false;
+        for d in devices.iter().filter(|d| d.is_pmos() && d.g == "VDD") {
+            for (a, b) in [(&d.s, &d.d), (&d.d, &d.s)] {
+                if nets.contains(a) && b != "VDD" && nets.insert(b.clone()) {
+                    grew = true;
+                }
+            }
+        }
+        if !grew {
+            return nets;
+        }
+    }
 }
 
 impl Topology {
@@ -163,17 +197,40 @@ impl Topology {
             at(offset, e.message().to_string())
         })?;
 
+        // signal pins
+        let mut signals = Vec::new();
+        for port in raw.ports.iter().filter(|p| !SUPPLIES.contains(&p.as_str())) {
+            let input = raw.inputs.contains(port);
+            let output = raw.outputs.contains(port);
+            let direction = match (input, output, raw.bus.contains(port)) {
+                (true, false, false) => Direction::Input,
+                (false, true, false) => Direction::Output,
+                (false, true, true) => Direction::Bus,
+                _ => {
+                    return Err(TopologyError(format!(
+                        "{file}: port {port} must be in exactly one of inputs and outputs, and only an output may be a bus pin"
+                    )))
+                }
+            };
+            signals.push((port.clone(), direction));
+        }
+        for name in raw.inputs.iter().chain(&raw.outputs).chain(&raw.bus) {
+            if !raw.ports.contains(name) || SUPPLIES.contains(&name.as_str()) {
+                return Err(TopologyError(format!("{file}: pin {name} is not a signal port")));
+            }
+        }
+
         let mut devices = Vec::new();
         for spanned in &raw.device {
             let start = spanned.span().start;
             let d = spanned.get_ref();
-            if !DEVICES.contains(&d.model.get_ref().as_str()) {
+            let model = d.model.get_ref().as_str();
+            if !DEVICES.contains(&model) {
                 return Err(at(
                     d.model.span().start,
                     format!(
-                        "device {}: unknown device '{}' (known: {})",
+                        "device {}: unknown device '{model}' (known: {})",
                         d.name,
-                        d.model.get_ref(),
                         DEVICES.join(", ")
                     ),
                 ));
@@ -182,68 +239,74 @@ impl Topology {
                 .map_err(|m| at(d.w.span().start, format!("device {}: w = {m}", d.name)))?;
             let l = parse_length(d.l.get_ref())
                 .map_err(|m| at(d.l.span().start, format!("device {}: l = {m}", d.name)))?;
-            let (column, tier) = parse_place(d.place.get_ref()).ok_or_else(|| {
-                at(
-                    d.place.span().start,
-                    format!(
-                        "device {}: place '{}' is not COLUMN.TIER (left, island, right; lower, upper)",
-                        d.name,
-                        d.place.get_ref()
-                    ),
-                )
-            })?;
-            let pmos = d.model.get_ref() == "sg13_lv_pmos";
-            if pmos != (column == Column::Island) {
-                return Err(at(
-                    d.place.span().start,
-                    format!(
-                        "device {}: PMOS devices go in the island and NMOS devices beside it",
-                        d.name
-                    ),
-                ));
-            }
+            let bulk = d.b.get_ref().as_str();
+            let place = d.place.get_ref().as_str();
+
+            // a PMOS sits in the well of its bulk net, so its place names only the tier
+            let (column, tier) = if model == "sg13_lv_pmos" {
+                let column = match bulk {
+                    "VBIAS" => Column::Island,
+                    "VDD" => Column::Edge,
+                    other => {
+                        return Err(at(
+                            d.b.span().start,
+                            format!("device {}: PMOS bulk {other} is neither VBIAS (island) nor VDD (edge well)", d.name),
+                        ))
+                    }
+                };
+                let tier = parse_tier(place).ok_or_else(|| {
+                    at(
+                        d.place.span().start,
+                        format!(
+                            "device {}: place '{place}' of a PMOS is a tier (lower or upper); its well follows its bulk net",
+                            d.name
+                        ),
+                    )
+                })?;
+                (column, tier)
+            } else {
+                if bulk != "VSS" {
+                    return Err(at(d.b.span().start, format!("device {}: NMOS bulk {bulk} is not VSS", d.name)));
+                }
+                parse_nmos_place(place).ok_or_else(|| {
+                    at(
+                        d.place.span().start,
+                        format!("device {}: place '{place}' of an NMOS is COLUMN.TIER (left, right; lower, upper)", d.name),
+                    )
+                })?
+            };
             let fingers = d.fingers.clone().unwrap_or_else(|| vec![1]);
             if fingers.is_empty() || fingers.contains(&0) {
                 return Err(at(start, format!("device {}: fingers must be positive", d.name)));
             }
-            let mut gate_sides = Vec::new();
-            for side in d.gate.clone().unwrap_or_default() {
-                gate_sides.push(match side.get_ref().as_str() {
-                    "in" => GateSide::In,
-                    "out" => GateSide::Out,
-                    other => {
-                        return Err(at(
-                            side.span().start,
-                            format!("device {}: gate side '{other}' is not in or out", d.name),
-                        ))
-                    }
-                });
-            }
-            if gate_sides.is_empty() {
-                gate_sides = vec![GateSide::In, GateSide::Out];
-            }
             devices.push(Device {
                 name: d.name.clone(),
-                model: d.model.get_ref().clone(),
+                model: model.to_string(),
                 w,
                 l,
                 d: d.d.clone(),
                 g: d.g.clone(),
                 s: d.s.clone(),
-                b: d.b.clone(),
+                b: bulk.to_string(),
                 column,
                 tier,
                 fingers,
-                gate_sides,
-                flips: match &d.flip {
-                    Some(f) if !f.is_empty() => f.clone(),
-                    _ => vec![false],
-                },
                 line: line_of(text, start),
             });
         }
         if devices.is_empty() {
             return Err(TopologyError(format!("{file}: no devices")));
+        }
+
+        // no p+ diffusion that can follow the bus sits in a VDD well
+        let following = nets_following_bus(&raw.bus, &devices);
+        for d in devices.iter().filter(|d| d.column == Column::Edge) {
+            if let Some(net) = [&d.s, &d.d].into_iter().find(|n| following.contains(*n)) {
+                return Err(TopologyError(format!(
+                    "{file}:{}: device {}: p+ diffusion on {net} would sit in a VDD well (bulk VDD); a net that follows a bus pin or VBIAS while VDD is lost is island-only (bulk VBIAS)",
+                    d.line, d.name
+                )));
+            }
         }
 
         // inner nets must join at least two terminals
@@ -275,6 +338,7 @@ impl Topology {
         Ok(Topology {
             cell: raw.cell,
             ports: raw.ports,
+            signals,
             devices,
             path: path.to_path_buf(),
         })
@@ -301,6 +365,7 @@ mod tests {
         assert_eq!(t.devices.len(), 3);
         assert_eq!(t.devices[0].w, 2000);
         assert_eq!(t.devices[0].fingers, vec![1, 2]);
+        assert_eq!(t.devices[0].column, Column::Island);
     }
 
     #[test]
@@ -335,6 +400,54 @@ mod tests {
         let e = error("missing_net.toml");
         assert!(e.contains("missing_net.toml:4:"), "{e}");
         assert!(e.contains("missing field `g`"), "{e}");
+    }
+
+    #[test]
+    fn wells_follow_the_bulk_net() {
+        let t = Topology::read(&case("driver_17.toml")).unwrap();
+        for d in t.devices.iter().filter(|d| d.is_pmos()) {
+            let expected = if d.b == "VDD" { Column::Edge } else { Column::Island };
+            assert_eq!(d.column, expected, "{}", d.name);
+        }
+        assert!(t.devices.iter().any(|d| d.is_pmos() && d.b == "VDD"));
+    }
+
+    #[test]
+    fn bus_pin_diffusion_in_a_vdd_well_is_refused() {
+        let e = error("bus_pin_in_vdd_well.toml");
+        assert!(e.contains("device MP:") && e.contains("p+ diffusion on Z") && e.contains("VDD well"), "{e}");
+    }
+
+    #[test]
+    fn keeper_node_in_a_vdd_well_is_refused() {
+        // GP reaches Z through MPK, whose gate is VDD
+        let e = error("keeper_node_in_vdd_well.toml");
+        assert!(e.contains("device MTP:") && e.contains("p+ diffusion on GP"), "{e}");
+    }
+
+    #[test]
+    fn vbias_diffusion_in_a_vdd_well_is_refused() {
+        let e = error("vbias_in_vdd_well.toml");
+        assert!(e.contains("device MB:") && e.contains("p+ diffusion on VBIAS"), "{e}");
+    }
+
+    #[test]
+    fn pmos_place_names_only_a_tier() {
+        let e = error("pmos_with_column.toml");
+        assert!(e.contains("pmos_with_column.toml:13:") && e.contains("its well follows its bulk net"), "{e}");
+    }
+
+    #[test]
+    fn pin_directions() {
+        let t = Topology::read(&case("driver_17.toml")).unwrap();
+        assert_eq!(
+            t.signals,
+            vec![
+                ("A".to_string(), Direction::Input),
+                ("TE_B".to_string(), Direction::Input),
+                ("Z".to_string(), Direction::Bus)
+            ]
+        );
     }
 
     #[test]

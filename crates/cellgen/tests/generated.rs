@@ -1,8 +1,9 @@
 use std::path::{Path, PathBuf};
 
-use cellgen::generate::{self, VBIAS_X};
+use cellgen::generate;
+use cellgen::place::VBIAS_X;
 use cellgen::profile::{self, Profile};
-use cellgen::topology::Topology;
+use cellgen::topology::{Column, Topology};
 use layout::{sg13g2, Rect};
 
 fn root() -> PathBuf {
@@ -13,17 +14,25 @@ fn kit_profile() -> Profile {
     profile::read_profile(&profile::kit_gds(&root())).unwrap()
 }
 
+fn repo() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
 fn wellbias() -> Topology {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells/ipso_wellbias_1/topology.toml");
-    Topology::read(&path).unwrap()
+    Topology::read(&repo().join("cells/ipso_wellbias_1/topology.toml")).unwrap()
+}
+
+fn case(name: &str) -> Topology {
+    Topology::read(&repo().join("tests/cases/topology").join(name)).unwrap()
 }
 
 fn first_candidate() -> generate::Candidate {
     let top = wellbias();
-    generate::options(&top)
+    generate::combinations(&top)
+        .unwrap()
         .iter()
-        .find_map(|o| generate::build(&top, &kit_profile(), o).ok())
-        .expect("no option of ipso_wellbias_1 could be drawn")
+        .find_map(|f| generate::build(&top, &kit_profile(), f, 0).ok())
+        .expect("no combination of ipso_wellbias_1 could be drawn")
 }
 
 #[test]
@@ -89,22 +98,28 @@ fn one_finger_island_width_is_the_architecture_floor() {
     assert!((area_um2 - 47.1744).abs() < 1e-9);
 }
 
-#[test]
-fn malformed_topology_writes_nothing() {
-    let out = std::env::temp_dir().join(format!("cellgen_malformed_{}", std::process::id()));
-    let cell = out.join("cells/ipso_case_1");
-    std::fs::create_dir_all(&cell).unwrap();
-    let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/topology/unknown_device.toml");
-    std::fs::copy(&case, cell.join("topology.toml")).unwrap();
+/// Runs `cellgen build` on a topology case in a scratch folder; returns whether it
+/// succeeded, its message and the output folders it left.
+fn build_case(case_file: &str, cell: &str, tag: &str) -> (bool, String, Vec<&'static str>) {
+    let out = std::env::temp_dir().join(format!("cellgen_{tag}_{}", std::process::id()));
+    let folder = out.join("cells").join(cell);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::copy(repo().join("tests/cases/topology").join(case_file), folder.join("topology.toml")).unwrap();
     let run = std::process::Command::new(env!("CARGO_BIN_EXE_cellgen"))
         .current_dir(&out)
-        .args(["--out", ".", "build", "ipso_case_1"])
+        .args(["--out", ".", "build", cell])
         .output()
         .unwrap();
     let message = String::from_utf8_lossy(&run.stderr).to_string();
-    let written: Vec<_> = ["build", "lef", "reports"].iter().filter(|d| out.join(d).exists()).collect();
+    let written: Vec<&str> = ["build", "lef", "reports"].into_iter().filter(|d| out.join(d).exists()).collect();
     std::fs::remove_dir_all(&out).ok();
-    assert!(!run.status.success());
+    (run.status.success(), message, written)
+}
+
+#[test]
+fn malformed_topology_writes_nothing() {
+    let (success, message, written) = build_case("unknown_device.toml", "ipso_case_1", "malformed");
+    assert!(!success);
     assert!(message.contains("cells/ipso_case_1/topology.toml:18:"), "{message}");
     assert!(written.is_empty(), "written: {written:?}");
 }
@@ -123,8 +138,8 @@ fn other_kit_is_refused_by_the_generator() {
 fn inner_metal_keeps_off_the_cell_edges() {
     let top = wellbias();
     let p = kit_profile();
-    for option in generate::options(&top) {
-        let Ok(c) = generate::build(&top, &p, &option) else { continue };
+    for fingers in generate::combinations(&top).unwrap() {
+        let Ok(c) = generate::build(&top, &p, &fingers, 0) else { continue };
         let rails: Vec<Rect> = c.pins.vdd.iter().chain(c.pins.vss.iter()).copied().collect();
         for r in c.cell.on(sg13g2::METAL1).filter(|r| !rails.contains(r)) {
             assert!(r.x0 >= rules::nm("M1.b") && r.x1 <= c.width - rules::nm("M1.b"), "{r:?}");
@@ -135,4 +150,71 @@ fn inner_metal_keeps_off_the_cell_edges() {
             assert!(r.y0 >= space && r.y1 <= c.height - space, "{r:?}");
         }
     }
+}
+
+#[test]
+fn combinations_are_the_listed_finger_counts() {
+    // two finger counts on each of MP and MN, one on the other 15 devices
+    let top = case("driver_17.toml");
+    assert_eq!(top.devices.len(), 17);
+    assert_eq!(generate::combinations(&top).unwrap().len(), 4);
+}
+
+#[test]
+fn one_combination_past_the_cap_stops_and_writes_nothing() {
+    let top = case("over_cap.toml");
+    let message = generate::combinations(&top).unwrap_err();
+    assert!(message.contains("65 combinations") && message.contains(&generate::MAX_COMBINATIONS.to_string()), "{message}");
+
+    let (success, stderr, written) = build_case("over_cap.toml", "ipso_wellbias_1", "over_cap");
+    assert!(!success);
+    assert!(stderr.contains("65 combinations"), "{stderr}");
+    assert!(written.is_empty(), "written: {written:?}");
+}
+
+#[test]
+fn every_pmos_sits_in_the_well_of_its_bulk_net() {
+    let top = case("driver_17.toml");
+    let p = kit_profile();
+    let mut placed_any = false;
+    for fingers in generate::combinations(&top).unwrap() {
+        let Ok(placed) = generate::place(&top, &p, &fingers) else { continue };
+        placed_any = true;
+        let edge = placed.edge_well.expect("no edge well for the VDD-bulk PMOS");
+        for (d, active) in top.devices.iter().zip(&placed.actives) {
+            let in_island = active.x0 >= placed.island_well.x0 && active.x1 <= placed.island_well.x1;
+            let in_edge = active.x0 >= edge;
+            match (d.is_pmos(), d.b.as_str()) {
+                (true, "VBIAS") => assert!(in_island && !in_edge, "{} at {active:?}", d.name),
+                (true, "VDD") => assert!(in_edge && !in_island, "{} at {active:?}", d.name),
+                _ => assert!(!in_island && !in_edge, "{} at {active:?}", d.name),
+            }
+            assert_eq!(d.column == Column::Island, d.is_pmos() && d.b == "VBIAS");
+        }
+    }
+    assert!(placed_any);
+}
+
+#[test]
+fn wide_left_strip_is_refused_with_the_vbias_message() {
+    let top = case("left_strip_too_wide.toml");
+    let fingers = generate::combinations(&top).unwrap().remove(0);
+    let message = generate::place(&top, &kit_profile(), &fingers).unwrap_err();
+    assert!(message.contains("VBIAS pin at x = 2.40 um is not over the island"), "{message}");
+}
+
+#[test]
+fn driver_places_on_nineteen_sites() {
+    // a single 2.4 um MP finger does not fit between the island margin and the VDD rail
+    let top = Topology::read(&repo().join("cells/ipso_ebufn_fs_4/topology.toml")).unwrap();
+    let p = kit_profile();
+    let mut widths = Vec::new();
+    for fingers in generate::combinations(&top).unwrap() {
+        let mp = top.devices.iter().position(|d| d.name == "MP").unwrap();
+        match generate::place(&top, &p, &fingers) {
+            Ok(placed) => widths.push(placed.width),
+            Err(e) => assert!(fingers[mp] == 1 && e.contains("island.lower: strip does not fit"), "{e}"),
+        }
+    }
+    assert_eq!(widths.iter().min(), Some(&(19 * 480)));
 }

@@ -13,7 +13,8 @@ MACRO case_cell
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 0.9 1.53 1.2 1.83 ;
+                RECT 0.815 1.53 1.105 1.83 ;
+                RECT 1.03 1.2 1.19 2.1 ;
         END
     END A
     PIN VBIAS

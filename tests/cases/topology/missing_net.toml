@@ -9,7 +9,7 @@ l = "130n"
 d = "VBIAS"
 s = "VDD"
 b = "VBIAS"
-place = "island.lower"
+place = "lower"
 fingers = [1, 2]
 
 [[device]]
@@ -21,7 +21,7 @@ d = "GB"
 g = "VDD"
 s = "VBIAS"
 b = "VBIAS"
-place = "island.upper"
+place = "upper"
 
 [[device]]
 name = "MKN"

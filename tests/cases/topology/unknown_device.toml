@@ -10,7 +10,7 @@ d = "VBIAS"
 g = "GB"
 s = "VDD"
 b = "VBIAS"
-place = "island.lower"
+place = "lower"
 fingers = [1, 2]
 
 [[device]]
@@ -22,7 +22,7 @@ d = "GB"
 g = "VDD"
 s = "VBIAS"
 b = "VBIAS"
-place = "island.upper"
+place = "upper"
 
 [[device]]
 name = "MKN"

@@ -1,0 +1,567 @@
+//! Placement: one strip per column and tier, the island, the edge well and the well ties.
+
+use std::collections::BTreeMap;
+
+use layout::{sg13g2, Coord, Layer, Rect};
+
+use crate::device::{self, Block, Shape, StripDevice, NTAP};
+use crate::frame::Frame;
+use crate::topology::{Column, Tier, Topology};
+
+/// VBIAS pin centre, from the cell's left edge.
+pub const VBIAS_X: Coord = 2400;
+/// Groups up to this size are placed in every order; larger ones as a greedy chain.
+pub const ORDER_LIMIT: usize = 6;
+/// Arrangements of one group kept for the wiring estimate.
+const KEPT_ARRANGEMENTS: usize = 64;
+/// Activ of the edge well to the right cell edge: half of Act.b, rounded up to the 10 nm
+/// routing grid, so two cells abut. The kit's row cells keep at least 0.11 um.
+pub const EDGE_CLEAR: Coord = 110;
+/// Inset of the VBIAS tie from the island edge. A horizontal gate bar of a PWell column
+/// reaches 0.20 um over the island, and the tie's Metal1 keeps M1.b from it.
+const TAP_INSET: Coord = 360;
+/// Island NWell from the cell's top and bottom edges: half of NW.b1, so the islands of two
+/// ipso cells stacked on other VBIAS nets keep NW.b1 in either flip.
+pub const ISLAND_MARGIN: Coord = 900;
+/// The kit's deck draws an implied nBuLay under NWell wider than 2.99 um both ways (NWell
+/// sized by -1.495 um and back), which brings NBL.c and NBL.d between islands.
+pub const NBULAY_WIDTH: Coord = 2990;
+/// Wiring estimate of a terminal that cannot take a via at the cell edge.
+const EDGE_TERMINAL_COST: Coord = 10_000;
+
+#[derive(Clone, Debug)]
+pub struct Placement {
+    pub width: Coord,
+    pub island: (Coord, Coord),
+    /// Left edge of the widened right edge well, if any PMOS has bulk VDD.
+    pub edge_well: Option<Coord>,
+    /// Device, tie and contact shapes; Metal1 carries its net.
+    pub shapes: Vec<Shape>,
+    pub island_well: Rect,
+    /// Activ of each device, in topology order.
+    pub actives: Vec<Rect>,
+    /// Wiring estimate: half perimeters, and distances to rails and the VBIAS pin.
+    pub estimate: u64,
+}
+
+struct Group {
+    column: Column,
+    tier: Tier,
+    pmos: bool,
+    horizontal: bool,
+    /// Device index and its two diffusion orders.
+    devices: Vec<(usize, [StripDevice; 2])>,
+    /// Orders and flips with the most shared diffusions and the shortest strip.
+    arrangements: Vec<Vec<(usize, bool)>>,
+    /// Active extent across the column.
+    extent: Coord,
+}
+
+impl Group {
+    fn strip_devices(&self, arrangement: &[(usize, bool)]) -> Vec<StripDevice> {
+        arrangement
+            .iter()
+            .map(|&(k, flip)| self.devices[k].1[flip as usize].clone())
+            .collect()
+    }
+
+    /// Gate bar sides the placer tries. Vertical gates take either side. A horizontal stack
+    /// turns its bars away from the island, which leaves the Metal1 beside the island
+    /// strips free for their own wiring.
+    fn sides(&self) -> Vec<bool> {
+        if self.horizontal {
+            vec![false]
+        } else {
+            vec![true, false]
+        }
+    }
+
+    fn name(&self) -> String {
+        let column = match self.column {
+            Column::Left => "left",
+            Column::Island => "island",
+            Column::Right => "right",
+            Column::Edge => "edge",
+        };
+        let tier = if self.tier == Tier::Lower { "lower" } else { "upper" };
+        format!("{column}.{tier}")
+    }
+}
+
+fn shared_count(devices: &[StripDevice]) -> usize {
+    devices.windows(2).filter(|p| device::shares(&p[0], &p[1])).count()
+}
+
+fn permutations(n: usize) -> Vec<Vec<usize>> {
+    if n == 0 {
+        return vec![Vec::new()];
+    }
+    let mut all = Vec::new();
+    for rest in permutations(n - 1) {
+        for at in 0..=rest.len() {
+            let mut p = rest.clone();
+            p.insert(at, n - 1);
+            all.push(p);
+        }
+    }
+    all
+}
+
+/// Every order and flip for a small group, a greedy chain from every start for a large one.
+fn arrangements(devices: &[(usize, [StripDevice; 2])]) -> Vec<Vec<(usize, bool)>> {
+    let n = devices.len();
+    let mut all: Vec<Vec<(usize, bool)>> = Vec::new();
+    if n <= ORDER_LIMIT {
+        for order in permutations(n) {
+            for flips in 0..(1u32 << n) {
+                all.push(order.iter().map(|&k| (k, flips >> k & 1 == 1)).collect());
+            }
+        }
+    } else {
+        for start in 0..n {
+            for flip in [false, true] {
+                let mut chain = vec![(start, flip)];
+                while chain.len() < n {
+                    let (last, last_flip) = *chain.last().unwrap();
+                    let tail = &devices[last].1[last_flip as usize];
+                    let unused = (0..n).filter(|k| !chain.iter().any(|(c, _)| c == k));
+                    let next = unused
+                        .clone()
+                        .flat_map(|k| [(k, false), (k, true)])
+                        .find(|&(k, f)| device::shares(tail, &devices[k].1[f as usize]))
+                        .or_else(|| unused.map(|k| (k, false)).next())
+                        .unwrap();
+                    chain.push(next);
+                }
+                all.push(chain);
+            }
+        }
+    }
+    let strip = |a: &Vec<(usize, bool)>| -> Vec<StripDevice> {
+        a.iter().map(|&(k, f)| devices[k].1[f as usize].clone()).collect()
+    };
+    let score = |a: &Vec<(usize, bool)>| {
+        let s = strip(a);
+        (std::cmp::Reverse(shared_count(&s)), device::strip_length(&s))
+    };
+    let best = all.iter().map(score).min().unwrap();
+    all.into_iter().filter(|a| score(a) == best).take(KEPT_ARRANGEMENTS).collect()
+}
+
+/// Largest shift (upward stacking: least shift) that keeps `block` clear of `placed`.
+fn stack_offset(placed: &[Shape], block: &Block, upward: bool, start: Coord) -> Coord {
+    let mut offset = start;
+    for p in placed {
+        for s in &block.shapes {
+            let Some(space) = spacing(p.layer, s.layer) else {
+                continue;
+            };
+            let x_gap = (s.rect.x0 - p.rect.x1).max(p.rect.x0 - s.rect.x1);
+            if x_gap >= space {
+                continue;
+            }
+            if upward {
+                offset = offset.max(p.rect.y1 + space - s.rect.y0);
+            } else {
+                offset = offset.min(p.rect.y0 - space - s.rect.y1);
+            }
+        }
+    }
+    offset
+}
+
+/// Spacing between shapes of two stacked blocks.
+fn spacing(a: Layer, b: Layer) -> Option<Coord> {
+    let act = |l: Layer| l == sg13g2::ACTIV || l == NTAP;
+    if act(a) && act(b) {
+        return Some(rules::nm("Act.b"));
+    }
+    if a == sg13g2::GATPOLY && b == sg13g2::GATPOLY {
+        return Some(rules::nm("Gat.b"));
+    }
+    if (a == sg13g2::GATPOLY && act(b)) || (b == sg13g2::GATPOLY && act(a)) {
+        return Some(rules::nm("Gat.d"));
+    }
+    if a == sg13g2::CONT && b == sg13g2::CONT {
+        return Some(rules::nm("Cnt.b"));
+    }
+    if a == sg13g2::METAL1 && b == sg13g2::METAL1 {
+        return Some(rules::nm("M1.b"));
+    }
+    if (a == sg13g2::PSD && b == NTAP) || (b == sg13g2::PSD && a == NTAP) {
+        return Some(rules::nm("pSD.d1"));
+    }
+    None
+}
+
+fn round_up(value: Coord, step: Coord) -> Coord {
+    (value + step - 1).div_euclid(step) * step
+}
+
+/// Column geometry in x.
+struct Columns {
+    width: Coord,
+    island: (Coord, Coord),
+    edge_well: Option<Coord>,
+    /// The kit's NWell overhang beyond the side edge.
+    stub_overhang: Coord,
+}
+
+impl Columns {
+    fn new(groups: &[Group], frame: &Frame, spare: Coord) -> Result<Columns, String> {
+        let gap = rules::nm("NW.b1");
+        let nw_c = rules::nm("NW.c");
+        let nw_d = rules::nm("NW.d");
+        let site = frame.profile.site_width;
+        let widest = |column: Column| groups.iter().filter(|g| g.column == column).map(|g| g.extent).max();
+
+        let island_x0 = frame.stub_depth + gap.max(widest(Column::Left).unwrap_or(0) + 2 * nw_d);
+        let island_strip = widest(Column::Island).unwrap_or(0).max(device::active_length(1, rules::nm("Gat.a")));
+        let island_x1 = island_x0 + island_strip + 2 * nw_c;
+        if island_x1 - island_x0 >= NBULAY_WIDTH {
+            return Err(format!(
+                "island {:.3} um wide would draw an implied nBuLay (NWell of {:.2} um or more)",
+                (island_x1 - island_x0) as f64 / 1000.0,
+                NBULAY_WIDTH as f64 / 1000.0
+            ));
+        }
+        let pin_half = rules::nm("Mn.a") / 2;
+        if VBIAS_X - pin_half < island_x0 || VBIAS_X + pin_half > island_x1 {
+            return Err(format!(
+                "VBIAS pin at x = {:.2} um is not over the island ({:.3} to {:.3} um)",
+                VBIAS_X as f64 / 1000.0,
+                island_x0 as f64 / 1000.0,
+                island_x1 as f64 / 1000.0
+            ));
+        }
+        let right_end = island_x1 + gap.max(widest(Column::Right).unwrap_or(0) + 2 * nw_d) + spare * site;
+        let (width, edge_well) = match widest(Column::Edge) {
+            Some(edge) => {
+                // rounding up to whole sites widens the right gap, where the wiring runs
+                let width = round_up(right_end + nw_c + edge + EDGE_CLEAR, site);
+                (width, Some(width - EDGE_CLEAR - edge - nw_c))
+            }
+            None => (round_up(right_end + frame.stub_depth, site), None),
+        };
+        Ok(Columns { width, island: (island_x0, island_x1), edge_well, stub_overhang: frame.profile.nwell_overhang })
+    }
+
+    /// Where the Activ of a strip goes in x: its left edge, or its right edge for the left
+    /// column and the edge well. A right strip is centred in its gap, so that wiring runs on
+    /// both sides of it.
+    fn anchor(&self, column: Column, extent: Coord) -> (Coord, bool) {
+        let nw_c = rules::nm("NW.c");
+        let nw_d = rules::nm("NW.d");
+        match column {
+            Column::Left => (self.island.0 - nw_d, false),
+            Column::Island => (self.island.0 + nw_c, true),
+            Column::Right => {
+                let gap_end = self.edge_well.unwrap_or(self.width - rules::nm("NW.a") + self.stub_overhang);
+                let spare = (gap_end - self.island.1 - 2 * nw_d - extent).max(0);
+                (self.island.1 + nw_d + spare / 2 / 10 * 10, true)
+            }
+            Column::Edge => (self.width - EDGE_CLEAR, false),
+        }
+    }
+}
+
+/// Places every device for one set of finger counts, with the right gap `spare` sites
+/// wider than it needs to be.
+pub fn place(top: &Topology, frame: &Frame, fingers: &[u32], spare: u32) -> Result<Placement, String> {
+    let groups = groups(top, fingers)?;
+    let columns = Columns::new(&groups, frame, spare as Coord)?;
+
+    // ties that strips keep clear of
+    let mut keepouts: BTreeMap<Column, Vec<Shape>> = BTreeMap::new();
+    if let Some(x) = columns.edge_well {
+        keepouts.insert(Column::Edge, frame.vdd_tie(x, columns.width));
+    }
+
+    // first arrangement that fits, then two passes of the wiring estimate
+    let mut chosen: Vec<Option<Block>> = Vec::new();
+    for group in &groups {
+        let first = group
+            .arrangements
+            .iter()
+            .flat_map(|a| group.sides().into_iter().map(move |toward| (a, toward)))
+            .find_map(|(a, toward)| draw(group, a, toward, &columns, frame, &keepouts).ok());
+        match first {
+            Some(block) => chosen.push(Some(block)),
+            None => {
+                let a = &group.arrangements[0];
+                return Err(draw(group, a, true, &columns, frame, &keepouts).unwrap_err());
+            }
+        }
+    }
+    for _ in 0..2 {
+        for (g, group) in groups.iter().enumerate() {
+            let mut best: Option<(u64, Block)> = None;
+            for a in &group.arrangements {
+                for toward in group.sides() {
+                    let Ok(block) = draw(group, a, toward, &columns, frame, &keepouts) else {
+                        continue;
+                    };
+                    let others = chosen.iter().enumerate().filter(|(k, _)| *k != g).flat_map(|(_, b)| b.as_ref());
+                    let shapes: Vec<&Shape> = others.flat_map(|b| &b.shapes).chain(&block.shapes).collect();
+                    let cost = estimate(&shapes, frame, columns.width);
+                    if best.as_ref().is_none_or(|(c, _)| cost < *c) {
+                        best = Some((cost, block));
+                    }
+                }
+            }
+            chosen[g] = best.map(|(_, b)| b);
+        }
+    }
+    let blocks: Vec<Block> = chosen.into_iter().map(Option::unwrap).collect();
+
+    // device Activ in topology order
+    let mut actives = vec![Rect::new(0, 0, 0, 0); top.devices.len()];
+    let mut shapes: Vec<Shape> = Vec::new();
+    for (group, block) in groups.iter().zip(&blocks) {
+        for (k, part) in block.parts.iter().enumerate() {
+            actives[group.devices[block.order[k]].0] = *part;
+        }
+        shapes.extend(block.shapes.iter().cloned());
+    }
+    for ties in keepouts.values() {
+        shapes.extend(ties.iter().cloned());
+    }
+
+    // island tie at the top of the island, clear of the upper strip
+    let (island_x0, island_x1) = columns.island;
+    let island_top = frame.height - ISLAND_MARGIN;
+    let mut tap = device::ntap(island_x1 - island_x0 - 2 * TAP_INSET, "VBIAS").translate(island_x0 + TAP_INSET, 0);
+    let island_shapes: Vec<Shape> = groups
+        .iter()
+        .zip(&blocks)
+        .filter(|(g, _)| g.column == Column::Island)
+        .flat_map(|(_, b)| b.shapes.iter().cloned())
+        .collect();
+    let tap_start = island_top - rules::nm("NW.e") - tap.active.unwrap().y1;
+    tap = tap.translate(0, stack_offset(&island_shapes, &tap, true, tap_start));
+    shapes.extend(tap.shapes.iter().cloned());
+
+    // island NWell
+    let tap_active = tap.active.unwrap();
+    let nw_c = rules::nm("NW.c");
+    let mut island = tap_active.expand(rules::nm("NW.e"));
+    for (group, block) in groups.iter().zip(&blocks) {
+        if group.column == Column::Island {
+            island = island.union(&block.active.unwrap().expand_xy(0, nw_c));
+        }
+    }
+    island.x0 = island_x0;
+    island.x1 = island_x1;
+    if island.y0 < frame.height - island_top || island.y1 > island_top {
+        return Err("island does not fit in the cell height".into());
+    }
+
+    let all: Vec<&Shape> = shapes.iter().collect();
+    Ok(Placement {
+        width: columns.width,
+        island: columns.island,
+        edge_well: columns.edge_well,
+        estimate: estimate(&all, frame, columns.width),
+        shapes,
+        island_well: island,
+        actives,
+    })
+}
+
+fn groups(top: &Topology, fingers: &[u32]) -> Result<Vec<Group>, String> {
+    let mut by_place: BTreeMap<(Column, Tier), Vec<usize>> = BTreeMap::new();
+    for (k, d) in top.devices.iter().enumerate() {
+        by_place.entry((d.column, d.tier)).or_default().push(k);
+    }
+    let gap_active = rules::nm("NW.b1") - 2 * rules::nm("NW.d");
+    let mut groups = Vec::new();
+    for ((column, tier), members) in by_place {
+        let mut devices = Vec::new();
+        for &k in &members {
+            let d = &top.devices[k];
+            let nf = fingers[k] as Coord;
+            if d.w % nf != 0 || (d.w / nf) % rules::nm("grid") != 0 {
+                return Err(format!("{}: w does not split into {nf} fingers on the grid", d.name));
+            }
+            let make = |first: &str, second: &str| StripDevice {
+                nf: fingers[k],
+                finger_w: d.w / nf,
+                l: d.l,
+                gate: d.g.clone(),
+                first: first.into(),
+                second: second.into(),
+            };
+            devices.push((k, [make(&d.s, &d.d), make(&d.d, &d.s)]));
+        }
+        let arrangements = arrangements(&devices);
+        let first: Vec<StripDevice> =
+            arrangements[0].iter().map(|&(k, f)| devices[k].1[f as usize].clone()).collect();
+        let length = device::strip_length(&first);
+        let tallest = first.iter().map(|d| d.finger_w).max().unwrap();
+
+        // the left column holds one vertical finger or a horizontal stack
+        let horizontal = match column {
+            Column::Left => !(devices.len() == 1 && devices[0].1[0].nf == 1),
+            Column::Right => length > gap_active && tallest < length,
+            Column::Island | Column::Edge => false,
+        };
+        let extent = if horizontal { tallest } else { length };
+        let pmos = top.devices[members[0]].is_pmos();
+        groups.push(Group { column, tier, pmos, horizontal, devices, arrangements, extent });
+    }
+    Ok(groups)
+}
+
+/// Draws a group in one arrangement, with its gate bars toward the VDD rail (vertical gates)
+/// or toward the island (horizontal gates) if `toward`, and stacks it against the VDD rail.
+fn draw(
+    group: &Group,
+    arrangement: &[(usize, bool)],
+    toward: bool,
+    columns: &Columns,
+    frame: &Frame,
+    keepouts: &BTreeMap<Column, Vec<Shape>>,
+) -> Result<Block, String> {
+    let devices = group.strip_devices(arrangement);
+    let mut block = device::strip(&devices, group.pmos).map_err(|e| format!("{}: {e}", group.name()))?;
+    block.order = arrangement.iter().map(|&(k, _)| k).collect();
+    let upper = group.tier == Tier::Upper;
+    if group.horizontal {
+        block = block.transpose();
+        let bars_right = (group.column == Column::Left) == toward;
+        if !bars_right {
+            block = block.mirror_x(0);
+        }
+    } else if upper == toward {
+        block = block.mirror_y(0);
+    }
+
+    // x from the column anchor
+    let active = block.active.unwrap();
+    let (anchor, left_edge) = columns.anchor(group.column, group.extent);
+    let dx = if left_edge { anchor - active.x0 } else { anchor - active.x1 };
+    block = block.translate(dx, 0);
+
+    // y against the VDD rail
+    let m1 = block.extent(sg13g2::METAL1).unwrap();
+    let clear = rules::nm("M1.e");
+    let start = if upper { frame.vdd_rail.y1 + clear - m1.y0 } else { frame.vdd_rail.y0 - clear - m1.y1 };
+    let none = Vec::new();
+    let placed = keepouts.get(&group.column).unwrap_or(&none);
+    block = block.translate(0, stack_offset(placed, &block, upper, start));
+    fits(group, &block, frame)?;
+    Ok(block)
+}
+
+/// Vertical limits of a placed strip: wells, ties and rails.
+fn fits(group: &Group, block: &Block, frame: &Frame) -> Result<(), String> {
+    let p = frame.profile;
+    let height = frame.height;
+    let nw_c = rules::nm("NW.c");
+    let active = block.active.unwrap();
+    let m1 = block.extent(sg13g2::METAL1).unwrap();
+    let poly = block.extent(sg13g2::GATPOLY).unwrap();
+    let (floor, ceiling) = match group.column {
+        Column::Island => (ISLAND_MARGIN + nw_c, height - ISLAND_MARGIN - nw_c),
+        Column::Edge => {
+            let band = frame.nwell_band();
+            (band.0 + nw_c, band.1 - nw_c)
+        }
+        Column::Left | Column::Right => {
+            let floor = p.tie_psd_y.1 + rules::nm("pSD.j");
+            (floor, height - floor)
+        }
+    };
+    let m1_floor = crate::frame::RAIL_HALF + rules::nm("M1.e");
+    let poly_floor = p.tie_activ_y.1 + rules::nm("Gat.d");
+    let fits = active.y0 >= floor
+        && active.y1 <= ceiling
+        && m1.y0 >= m1_floor
+        && m1.y1 <= height - m1_floor
+        && poly.y0 >= poly_floor
+        && poly.y1 <= height - poly_floor;
+    if fits {
+        Ok(())
+    } else {
+        Err(format!("{}: strip does not fit in the cell height", group.name()))
+    }
+}
+
+/// Half perimeter of each inner net, and for VDD, VSS and VBIAS the distance of each
+/// terminal to its rail or pin. An inner terminal too near a side edge or the VBIAS pin
+/// for a Via1 pad can leave only on Metal1, so it costs as much as a long wire.
+pub fn estimate(shapes: &[&Shape], frame: &Frame, width: Coord) -> u64 {
+    let via_edge = rules::nm("Mn.b") + crate::route::m2_pad().0;
+    let mut nets: BTreeMap<&str, Vec<(Coord, Coord)>> = BTreeMap::new();
+    let mut total: Coord = 0;
+    for s in shapes.iter().filter(|s| s.layer == sg13g2::METAL1) {
+        if let Some(net) = &s.net {
+            let centre = ((s.rect.x0 + s.rect.x1) / 2, (s.rect.y0 + s.rect.y1) / 2);
+            let near_pin = (centre.0 - VBIAS_X).abs() < via_edge + rules::nm("Mn.a") / 2;
+            if !matches!(net.as_str(), "VDD" | "VSS" | "VBIAS")
+                && (centre.0 < via_edge || centre.0 > width - via_edge || near_pin)
+            {
+                total += EDGE_TERMINAL_COST;
+            }
+            nets.entry(net).or_default().push(centre);
+        }
+    }
+    for (net, points) in &nets {
+        total += match *net {
+            "VDD" => points.iter().map(|p| (p.1 - frame.row).abs()).sum(),
+            "VSS" => points.iter().map(|p| p.1.min(frame.height - p.1)).sum(),
+            "VBIAS" => points.iter().map(|p| (p.0 - VBIAS_X).abs()).sum(),
+            _ => {
+                let xs = points.iter().map(|p| p.0);
+                let ys = points.iter().map(|p| p.1);
+                xs.clone().max().unwrap() - xs.min().unwrap() + ys.clone().max().unwrap() - ys.min().unwrap()
+            }
+        };
+    }
+    total as u64
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn pair(first: (&str, &str), second: (&str, &str)) -> Vec<(usize, [StripDevice; 2])> {
+        let make = |k: usize, (s, d): (&str, &str)| {
+            let device = |a: &str, b: &str| StripDevice {
+                nf: 1,
+                finger_w: 740,
+                l: 130,
+                gate: format!("G{k}"),
+                first: a.into(),
+                second: b.into(),
+            };
+            (k, [device(s, d), device(d, s)])
+        };
+        vec![make(0, first), make(1, second)]
+    }
+
+    #[test]
+    fn shared_diffusion_wins_in_either_order() {
+        // NAND pull-down given top first and bottom first
+        for devices in [pair(("NS", "ND"), ("VSS", "NS")), pair(("VSS", "NS"), ("NS", "ND"))] {
+            let kept = arrangements(&devices);
+            assert!(!kept.is_empty());
+            for a in kept {
+                let strip: Vec<StripDevice> = a.iter().map(|&(k, f)| devices[k].1[f as usize].clone()).collect();
+                assert_eq!(shared_count(&strip), 1);
+                assert_eq!(device::strip_length(&strip), 1320);
+            }
+        }
+    }
+
+    #[test]
+    fn no_shared_net_keeps_every_order() {
+        let devices = pair(("A", "B"), ("C", "D"));
+        let kept = arrangements(&devices);
+        assert_eq!(kept.len(), 8);
+        assert!(kept.iter().all(|a| {
+            let strip: Vec<StripDevice> = a.iter().map(|&(k, f)| devices[k].1[f as usize].clone()).collect();
+            shared_count(&strip) == 0
+        }));
+    }
+}

@@ -1,0 +1,36 @@
+cell = "ipso_wellbias_1"
+ports = ["VDD", "VSS", "VBIAS"]
+
+[[device]]
+name = "MB"
+model = "sg13_lv_pmos"
+w = "2u"
+l = "130n"
+d = "VBIAS"
+g = "GB"
+s = "VDD"
+b = "VDD"
+place = "lower"
+fingers = [1, 2]
+
+[[device]]
+name = "MK"
+model = "sg13_lv_pmos"
+w = "500n"
+l = "130n"
+d = "GB"
+g = "VDD"
+s = "VBIAS"
+b = "VBIAS"
+place = "upper"
+
+[[device]]
+name = "MKN"
+model = "sg13_lv_nmos"
+w = "500n"
+l = "130n"
+d = "GB"
+g = "VDD"
+s = "VSS"
+b = "VSS"
+place = "right.upper"
