@@ -673,4 +673,35 @@ mod tests {
         let error = router.route_net("N", &[], &[a, b], &ring, &router.no_extra()).unwrap_err();
         assert!(error.starts_with("net N: no route"), "{error}");
     }
+
+    #[test]
+    fn crossing_nets_keep_their_spacing() {
+        // A runs left to right and B bottom to top through the same point
+        let fixed = vec![
+            m1("A", Rect::new(600, 1800, 760, 2400)),
+            m1("A", Rect::new(4200, 1800, 4360, 2400)),
+            m1("B", Rect::new(2400, 400, 2960, 560)),
+            m1("B", Rect::new(2400, 3600, 2960, 3760)),
+        ];
+        let routed = route_cell(4800, 4200, &fixed).unwrap();
+        let all: Vec<&Shape> = fixed.iter().chain(&routed.shapes).collect();
+        for (i, a) in all.iter().enumerate() {
+            for b in &all[i + 1..] {
+                if a.net != b.net && a.layer == b.layer && a.layer != sg13g2::VIA1 {
+                    let space = if a.layer == sg13g2::METAL1 { rules::nm("M1.b") } else { rules::nm("Mn.b") };
+                    assert!(a.rect.gap(&b.rect) >= space && !a.rect.overlaps(&b.rect), "{a:?} {b:?}");
+                }
+            }
+        }
+        assert!(routed.shapes.iter().any(|s| s.layer == sg13g2::VIA1));
+    }
+
+    #[test]
+    fn vias_on_neighbouring_gates_keep_their_spacing() {
+        // gate bars 0.51 um apart, as across a shared diffusion
+        let m2 = Rect::new(0, 0, 0, 0).expand_xy(m2_pad().0, m2_pad().1);
+        let m1 = Rect::new(0, 0, 0, 0).expand_xy(m1_pad().0, m1_pad().1);
+        assert!(m2.gap(&m2.translate(510, 0)) >= rules::nm("Mn.b") + STEP);
+        assert!(m1.gap(&m1.translate(510, 0)) >= rules::nm("M1.b") + STEP);
+    }
 }
