@@ -104,7 +104,8 @@ Nets are routed by negotiation. Each round routes every net with the other nets'
 fixed shapes of other nets always block, and the nodes of every clash cost more in the next round. The routing gives
 up after 40 rounds with the count of clashes left. A combination that does not route is placed again with the right
 gap one site wider, up to two sites, and the folding report says so. Gaps below the spacing rule between shapes of one
-net are bridged afterwards, at least one wire wide.
+net are bridged afterwards, over both shapes' full width where the other nets leave room and else at least one wire
+wide, in up to three passes so that the notch left between two bridges is closed too.
 
 Signal pins are Metal1 pads of 0.21 by 0.29 um that hold a Via1, centred on a Metal2 track in x and on the 0.42 um
 grid in y. They are placed before routing, as near as possible to the net's terminals with room for a wire around

@@ -13,6 +13,8 @@ use crate::topology::{Direction, Topology};
 
 /// Combinations of finger counts a cell may have before the search refuses it.
 pub const MAX_COMBINATIONS: usize = 64;
+/// Passes of the same-net gap filler.
+const FILLER_PASSES: usize = 3;
 /// Sites by which the right gap may widen when a combination does not route.
 pub const MAX_SPARE_SITES: u32 = 2;
 
@@ -145,15 +147,21 @@ fn build_with(top: &Topology, profile: &Profile, fingers: &[u32], spare: u32) ->
     let routed = route::route_cell(width, frame.height, &fixed).map_err(Unroutable)?;
     let mut wires = routed.shapes;
 
-    // close same-net gaps narrower than the spacing rule
+    // close same-net gaps narrower than the spacing rule; a second pass closes the notch
+    // that two bridges to one shape can leave between them
     let mut all: Vec<Shape> = fixed.iter().chain(wires.iter()).cloned().collect();
     for (layer, space, least) in [
         (sg13g2::METAL1, rules::nm("M1.b"), rules::nm("M1.a")),
         (sg13g2::METAL2, rules::nm("Mn.b"), rules::nm("Mn.a")),
     ] {
-        let fillers = notch_fillers(&all, layer, space, least);
-        wires.extend(fillers.iter().cloned());
-        all.extend(fillers);
+        for _ in 0..FILLER_PASSES {
+            let fillers = notch_fillers(&all, layer, space, least);
+            if fillers.is_empty() {
+                break;
+            }
+            wires.extend(fillers.iter().cloned());
+            all.extend(fillers);
+        }
     }
 
     // a pin is its pad first, then the rest of its net's Metal1
@@ -285,28 +293,32 @@ fn notch_fillers(shapes: &[Shape], layer: Layer, space: Coord, width: Coord) -> 
             let x1 = r.x1.min(s.x1);
             let y0 = r.y0.max(s.y0);
             let y1 = r.y1.min(s.y1);
-            // the bridge is at least a wire wide across the gap
+            // a bridge over both shapes' full width, else at least a wire wide, so the
+            // joint leaves no narrow neck at a corner
             let widen = |lo: Coord, hi: Coord| {
                 let short = (width - (hi - lo)).max(0);
                 let side = (short + 9) / 10 * 5;
                 (lo - side, hi + side)
             };
-            let bridge = if x0 < x1 {
-                let (x0, x1) = widen(x0, x1);
-                Rect::new(x0, r.y1.min(s.y1), x1, r.y0.max(s.y0))
+            let bridges = if x0 < x1 {
+                let (wx0, wx1) = widen(x0, x1);
+                let (gy0, gy1) = (r.y1.min(s.y1), r.y0.max(s.y0));
+                vec![Rect::new(r.x0.min(s.x0), gy0, r.x1.max(s.x1), gy1), Rect::new(wx0, gy0, wx1, gy1)]
             } else if y0 < y1 {
-                let (y0, y1) = widen(y0, y1);
-                Rect::new(r.x1.min(s.x1), y0, r.x0.max(s.x0), y1)
+                let (wy0, wy1) = widen(y0, y1);
+                let (gx0, gx1) = (r.x1.min(s.x1), r.x0.max(s.x0));
+                vec![Rect::new(gx0, r.y0.min(s.y0), gx1, r.y1.max(s.y1)), Rect::new(gx0, wy0, gx1, wy1)]
             } else {
                 let (x0, x1) = widen(r.x1.min(s.x1), r.x0.max(s.x0));
                 let (y0, y1) = widen(r.y1.min(s.y1), r.y0.max(s.y0));
-                Rect::new(x0, y0, x1, y1)
+                vec![Rect::new(x0, y0, x1, y1)]
             };
-            let clear = on
-                .iter()
-                .filter(|o| o.net != a.net)
-                .all(|o| o.rect.gap(&bridge) >= space && !o.rect.overlaps(&bridge));
-            if clear {
+            let clear = |bridge: &Rect| {
+                on.iter()
+                    .filter(|o| o.net != a.net)
+                    .all(|o| o.rect.gap(bridge) >= space && !o.rect.overlaps(bridge))
+            };
+            if let Some(bridge) = bridges.into_iter().find(|b| clear(b)) {
                 fillers.push(Shape { layer, rect: bridge, net: a.net.clone() });
             }
         }
