@@ -222,10 +222,9 @@ fn build_with(top: &Topology, profile: &Profile, fingers: &[u32], spare: u32) ->
 /// Metal2 track in x and on the 0.42 um grid in y, with room for a wire between it and
 /// every other net, as near as possible to the net's own terminals.
 fn signal_pin(net: &str, shapes: &[Shape], width: Coord, height: Coord) -> Result<Rect, String> {
-    let via_half = rules::nm("V1.a") / 2;
-    let endcap = rules::nm("V1.c1");
-    let pad = Rect::new(-via_half - rules::nm("V1.c"), -via_half - endcap, via_half + rules::nm("V1.c"), via_half + endcap);
-    let m2_pad = Rect::new(0, 0, 0, 0).expand_xy(via_half + rules::nm("Mn.c"), via_half + endcap);
+    let origin = Rect::new(0, 0, 0, 0);
+    let pad = origin.expand_xy(route::m1_pad().0, route::m1_pad().1);
+    let m2_pad = origin.expand_xy(route::m2_pad().0, route::m2_pad().1);
     let margin = rules::nm("M1.b");
     let room = rules::nm("M1.b") + rules::nm("M1.a");
     let own: Vec<&Rect> = shapes
@@ -237,7 +236,10 @@ fn signal_pin(net: &str, shapes: &[Shape], width: Coord, height: Coord) -> Resul
         shapes
             .iter()
             .filter(|s| s.layer == layer && s.net.as_deref() != Some(net))
-            .all(|s| !s.rect.overlaps(r) && s.rect.gap(r) >= space_for(layer, &s.rect, space))
+            .all(|s| {
+                let space = if layer == sg13g2::METAL1 { space.max(route::m1_space(&s.rect)) } else { space };
+                !s.rect.overlaps(r) && s.rect.gap(r) >= space
+            })
     };
     let mut best: Option<(Coord, Rect)> = None;
     for j in 1..height / crate::lefout::Y_PITCH {
@@ -267,15 +269,6 @@ fn signal_pin(net: &str, shapes: &[Shape], width: Coord, height: Coord) -> Resul
         }
     }
     best.map(|(_, r)| r).ok_or_else(|| format!("net {net}: no place for its pin on the track grid"))
-}
-
-/// Wide Metal1 (the rails) keeps M1.e.
-fn space_for(layer: Layer, rect: &Rect, space: Coord) -> Coord {
-    if layer == sg13g2::METAL1 && rect.width().min(rect.height()) > rules::nm("M1.e_w") {
-        rules::nm("M1.e")
-    } else {
-        space
-    }
 }
 
 /// Rectangles that bridge gaps below `space` between shapes of one net, where the bridge

@@ -83,14 +83,14 @@ struct CellResult {
     kept: Option<usize>,
 }
 
-/// Lays out and routes combinations in order, `jobs` at a time, until `count` are routed.
+/// Lays out and routes combinations in order, each from its own right-gap widening, `jobs`
+/// at a time, until `count` are routed.
 fn route_in_order(
     top: &Topology,
     profile: &profile::Profile,
-    order: &[Fingers],
+    order: &[(Fingers, u32)],
     count: usize,
     jobs: usize,
-    spare: u32,
 ) -> Vec<Result<Candidate, String>> {
     let mut results = Vec::new();
     let mut routed = 0;
@@ -101,7 +101,7 @@ fn route_in_order(
         let built: Vec<Result<Candidate, String>> = std::thread::scope(|scope| {
             let handles: Vec<_> = batch
                 .iter()
-                .map(|fingers| scope.spawn(move || generate::build(top, profile, fingers, spare)))
+                .map(|(fingers, spare)| scope.spawn(move || generate::build(top, profile, fingers, *spare)))
                 .collect();
             handles.into_iter().map(|h| h.join().expect("layout worker panicked")).collect()
         });
@@ -139,30 +139,38 @@ fn build_cell(args: &Args, root: &Path, profile: &profile::Profile, name: &str) 
     let mut drawn: Vec<Candidate> = Vec::new();
     let mut verdicts: Vec<Verdict> = Vec::new();
     let mut untried: Vec<(String, i64, Verdict)> = Vec::new();
-    for spare in 0..=generate::MAX_SPARE_SITES {
-        let results = route_in_order(&top, profile, &order, args.count, args.jobs, spare);
+    let mut order: Vec<(Fingers, u32)> = order.into_iter().map(|f| (f, 0)).collect();
+    for pass in 0..=generate::MAX_SPARE_SITES {
+        let results = route_in_order(&top, profile, &order, args.count, args.jobs);
         let tried = results.len();
         let mut routed: Vec<Candidate> = Vec::new();
-        for (fingers, result) in order.iter().zip(results) {
+        for ((fingers, _), result) in order.iter().zip(results) {
             match result {
                 Ok(c) => routed.push(c),
-                Err(reason) if spare == 0 => rows.push((generate::describe(&top, fingers), 0, Verdict::Failed(reason))),
+                Err(reason) if pass == 0 => rows.push((generate::describe(&top, fingers), 0, Verdict::Failed(reason))),
                 Err(_) => {}
             }
         }
-        if spare == 0 {
+        if pass == 0 {
             untried = placed[tried..]
                 .iter()
                 .map(|(width, _, fingers)| (generate::describe(&top, fingers), *width, Verdict::NotRun))
                 .collect();
         }
+        // a combination that did not route has been tried at every width already, and a
+        // routed one goes on from one site wider than it took
+        order = routed
+            .iter()
+            .filter(|c| c.spare < generate::MAX_SPARE_SITES)
+            .map(|c| (c.fingers.clone(), c.spare + 1))
+            .collect();
         if routed.is_empty() {
-            continue;
+            break;
         }
         let widths: Vec<i64> = routed.iter().map(|c| c.width).collect();
         let cells: Vec<&layout::Cell> = routed.iter().map(|c| &c.cell).collect();
         let top_name = format!("{name}_search");
-        let work = args.out.join("build/search").join(name).join(format!("spare{spare}"));
+        let work = args.out.join("build/search").join(name).join(format!("pass{pass}"));
         std::fs::create_dir_all(&work).map_err(|e| format!("{}: {e}", work.display()))?;
         let gds = work.join(format!("{top_name}.gds"));
         layout::write_gds(&[search::search_cell(&top_name, &cells, &widths)], &gds).map_err(|e| e.0)?;

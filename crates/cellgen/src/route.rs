@@ -50,7 +50,7 @@ fn via_half() -> Coord {
 }
 
 /// Half sizes of the Metal1 pad of a via: the least enclosure across, the endcap along y.
-fn m1_pad() -> (Coord, Coord) {
+pub fn m1_pad() -> (Coord, Coord) {
     (via_half() + rules::nm("V1.c"), via_half() + rules::nm("V1.c1"))
 }
 
@@ -61,7 +61,8 @@ pub fn m2_pad() -> (Coord, Coord) {
     (via_half() + rules::nm("Mn.c"), via_half() + rules::nm("V1.c1"))
 }
 
-fn m1_space(rect: &Rect) -> Coord {
+/// Metal1 spacing to `rect`: M1.e to wide metal such as the rails, else M1.b.
+pub fn m1_space(rect: &Rect) -> Coord {
     if rect.width().min(rect.height()) > rules::nm("M1.e_w") {
         rules::nm("M1.e")
     } else {
