@@ -5,22 +5,41 @@ $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
 CELLS := ipso_wellbias_1 ipso_ebufn_fs_4
-CELLGEN := target/release/cellgen
+BIN := target/release
 JOBS ?= $(shell nproc)
 SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
+TYPICAL := build/lib/ipso_rail_tt_1p20V_25C.lib
 
-.PHONY: all views test signoff clean
+.PHONY: all views layout characterise update test signoff clean
 
 all: views signoff
 
-$(CELLGEN): $(SOURCES)
-	cargo build --release --locked -p cellgen
+$(BIN)/cellgen $(BIN)/charz $(BIN)/views &: $(SOURCES)
+	cargo build --release --locked -p cellgen -p charz -p views
+
+views:
+	$(MAKE) layout
+	$(MAKE) characterise
 
 # site LEF, then layout, folding search, GDS, LEF, the folding report and the area report
-views: $(CELLGEN)
-	$(CELLGEN) site
-	$(CELLGEN) --jobs $(JOBS) build $(CELLS)
-	$(CELLGEN) area $(CELLS)
+layout: $(BIN)/cellgen
+	$(BIN)/cellgen site
+	$(BIN)/cellgen --jobs $(JOBS) build $(CELLS)
+	$(BIN)/cellgen area $(CELLS)
+
+# Liberty at every corner of signoff/ipso.limits.toml, from the extracted netlists of the last
+# layout, then the Verilog models from the typical Liberty
+characterise: $(BIN)/charz $(BIN)/views
+	signoff extract signoff/ipso.toml
+	$(BIN)/charz --jobs $(JOBS) $(CELLS)
+	$(BIN)/views --liberty $(TYPICAL) --out build/verilog $(CELLS)
+
+# built views into the committed folders, which signoff compares with the next build
+update:
+	cp build/lef/*.lef lef/
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 test:
 	cargo test --release --locked --workspace

@@ -4,8 +4,9 @@ Design review
 This is the project's own record of the failing cases found by reviewing the plan, each with the fix that the design
 takes (or the reason there is none) and the test or run that covers it. Rows 1 to 10 are the findings of the design
 review of the first plan, and rows P1 to P3 those of the review of the placement change. At this point the layout
-generator and the layouts of the well-bias cell ipso_wellbias_1 and the driver ipso_ebufn_fs_4 exist, and every cell,
-bench, fault, block run and characterisation step that is not built yet has its own row in signoff/pending.
+generator, the layouts of the well-bias cell ipso_wellbias_1 and the driver ipso_ebufn_fs_4, and their Liberty and
+Verilog views exist, and every cell, bench, fault and block run that is not built yet has its own row in
+signoff/pending.
 
 Cases from the first review
 ---------------------------
@@ -76,16 +77,16 @@ Cases from the first review
      - The folding search makes one kit DRC run per cell over the capped candidates placed side by side, and
        characterisation makes one ngspice run per index point for every arc. The budget has an install row and a target
        of 50 minutes on 2 cores, measured with taskset.
-     - .ci/run prints a time stamp per step, and the folding search with one DRC run per cell exists. Characterisation
-       is not built yet; listed in signoff/pending.
+     - .ci/run prints a time stamp per step. The folding search makes one DRC run per cell, and crates/charz makes 51
+       ngspice runs per corner for the two cells (doc/characterisation.rst), which the characterisation step of CI
+       times.
    * - 7
      - Two NW.b1 gaps of 1.8 um, the edge NWell and a one-finger island make every cell with an island at least 13 sites
        wide (47.2 um2), which is 2.9 times sg13g2_einvn_2 and 6.5 times sg13g2_buf_1.
      - medium
      - The floor is stated in the ipso-rail architecture, section "Cell frame", and every report gives area in um2 and
        in site-rows beside width. Cells with several bits sharing one island are a candidate for a later step.
-     - The width report lists only ipso_wellbias_1 so far. The area report against the kit is not built yet; listed in
-       signoff/pending.
+     - reports/area.md sets both cells beside the kit's three-state and multiplexer cells in um2 and site-rows.
    * - 8
      - An undriven bus floats to 0.3 to 1.1 V, and a powered receiver on it draws 0.4 to 21 uA.
      - medium

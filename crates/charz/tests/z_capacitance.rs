@@ -1,0 +1,659 @@
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+
+const CELL: &str = "ipso_ebufn_fs_4";
+const PIN: &str = "Z";
+const LIBERTY: &str = "lib/ipso_rail_tt_1p20V_25C.lib";
+const CORNER: &str = "mos_tt";
+const SWING: f64 = 1.2;
+
+const EPS0: f64 = 8.8541878176e-12;
+const EPSR_SI: f64 = 11.8;
+const Q_E: f64 = 1.6021918e-19;
+
+#[derive(Deserialize)]
+struct Node {
+    cell: String,
+    pin: String,
+    device: Vec<Device>,
+    wire: Vec<Wire>,
+}
+
+#[derive(Deserialize)]
+struct Device {
+    instance: String,
+    schematic: String,
+    kind: Kind,
+    w: f64,
+    l: f64,
+    ng: u32,
+    ad: f64,
+    pd: f64,
+    pre_layout: u32,
+    gate: String,
+    gate_volts: f64,
+    bulk: String,
+    bulk_volts: f64,
+}
+
+#[derive(Deserialize, Clone, Copy, PartialEq)]
+#[serde(rename_all = "lowercase")]
+enum Kind {
+    Nmos,
+    Pmos,
+}
+
+impl Kind {
+    // sg13_lv_nmos/pmos with rfmode = 0 use these; each is one card scaled over W
+    // and L, with no bins.
+    fn card(self) -> &'static str {
+        match self {
+            Kind::Nmos => "sg13g2_lv_nmos_psp",
+            Kind::Pmos => "sg13g2_lv_pmos_psp",
+        }
+    }
+}
+
+#[derive(Deserialize)]
+struct Wire {
+    name: String,
+    net: String,
+    c: f64,
+}
+
+fn repo() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn models() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set"))
+        .join("ihp-sg13g2/libs.tech/ngspice/models")
+}
+
+fn read(path: &Path) -> String {
+    std::fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()))
+}
+
+// expressions in the kit's model cards
+
+enum Token {
+    Number(f64),
+    Name(String),
+    Symbol(char),
+}
+
+fn tokens(text: &str) -> Result<Vec<Token>, String> {
+    let bytes = text.as_bytes();
+    let mut out = Vec::new();
+    let mut i = 0;
+    while i < bytes.len() {
+        let c = bytes[i];
+        let start = i;
+        if c.is_ascii_whitespace() {
+            i += 1;
+        } else if c.is_ascii_digit() || c == b'.' {
+            while i < bytes.len() && (bytes[i].is_ascii_digit() || bytes[i] == b'.') {
+                i += 1;
+            }
+            if i < bytes.len() && (bytes[i] == b'e' || bytes[i] == b'E') {
+                i += 1;
+                if i < bytes.len() && (bytes[i] == b'+' || bytes[i] == b'-') {
+                    i += 1;
+                }
+                while i < bytes.len() && bytes[i].is_ascii_digit() {
+                    i += 1;
+                }
+            }
+            let number = text[start..i]
+                .parse()
+                .map_err(|_| format!("bad number '{}' in '{text}'", &text[start..i]))?;
+            out.push(Token::Number(number));
+        } else if c.is_ascii_alphabetic() || c == b'_' {
+            while i < bytes.len() && (bytes[i].is_ascii_alphanumeric() || bytes[i] == b'_') {
+                i += 1;
+            }
+            out.push(Token::Name(text[start..i].to_ascii_lowercase()));
+        } else if b"+-*/()".contains(&c) {
+            out.push(Token::Symbol(c as char));
+            i += 1;
+        } else {
+            return Err(format!("unexpected '{}' in '{text}'", c as char));
+        }
+    }
+    Ok(out)
+}
+
+struct Parser<'a> {
+    tokens: Vec<Token>,
+    at: usize,
+    scope: &'a HashMap<String, f64>,
+}
+
+impl Parser<'_> {
+    fn symbol(&mut self, wanted: char) -> bool {
+        if matches!(self.tokens.get(self.at), Some(Token::Symbol(c)) if *c == wanted) {
+            self.at += 1;
+            true
+        } else {
+            false
+        }
+    }
+
+    fn sum(&mut self) -> Result<f64, String> {
+        let mut value = self.product()?;
+        loop {
+            if self.symbol('+') {
+                value += self.product()?;
+            } else if self.symbol('-') {
+                value -= self.product()?;
+            } else {
+                return Ok(value);
+            }
+        }
+    }
+
+    fn product(&mut self) -> Result<f64, String> {
+        let mut value = self.unary()?;
+        loop {
+            if self.symbol('*') {
+                value *= self.unary()?;
+            } else if self.symbol('/') {
+                value /= self.unary()?;
+            } else {
+                return Ok(value);
+            }
+        }
+    }
+
+    fn unary(&mut self) -> Result<f64, String> {
+        if self.symbol('-') {
+            return Ok(-self.unary()?);
+        }
+        if self.symbol('+') {
+            return self.unary();
+        }
+        if self.symbol('(') {
+            let value = self.sum()?;
+            return if self.symbol(')') {
+                Ok(value)
+            } else {
+                Err("missing ')'".into())
+            };
+        }
+        let token = self.tokens.get(self.at).ok_or("expression ends early")?;
+        self.at += 1;
+        match token {
+            Token::Number(n) => Ok(*n),
+            Token::Name(name) => self
+                .scope
+                .get(name)
+                .copied()
+                .ok_or_else(|| format!("unknown name {name}")),
+            Token::Symbol(c) => Err(format!("unexpected '{c}'")),
+        }
+    }
+}
+
+fn evaluate(text: &str, scope: &HashMap<String, f64>) -> Result<f64, String> {
+    let mut parser = Parser {
+        tokens: tokens(text)?,
+        at: 0,
+        scope,
+    };
+    let value = parser.sum().map_err(|e| format!("'{text}': {e}"))?;
+    if parser.at != parser.tokens.len() {
+        return Err(format!("'{text}': trailing text"));
+    }
+    Ok(value)
+}
+
+// kit files
+
+fn corner_params(text: &str, section: &str) -> HashMap<String, f64> {
+    let mut params = HashMap::new();
+    let mut inside = false;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            [keyword, name, ..] if keyword.eq_ignore_ascii_case(".lib") && *name == section => {
+                inside = true
+            }
+            [keyword, name, ..] if keyword.eq_ignore_ascii_case(".endl") && *name == section => {
+                break
+            }
+            [keyword, ..] if inside && keyword.eq_ignore_ascii_case(".param") => {
+                let (name, value) = line.trim()[keyword.len()..]
+                    .split_once('=')
+                    .unwrap_or_else(|| panic!("corner {section}: no '=' in '{line}'"));
+                let value = evaluate(value, &HashMap::new())
+                    .unwrap_or_else(|e| panic!("corner {section}: {e}"));
+                params.insert(name.trim().to_ascii_lowercase(), value);
+            }
+            _ => {}
+        }
+    }
+    assert!(!params.is_empty(), "no .param lines in section {section}");
+    params
+}
+
+/// Parameter name to its raw value or quoted expression, for one .model card.
+fn model_card(text: &str, name: &str) -> HashMap<String, String> {
+    let mut lines = text.lines().skip_while(|line| {
+        let mut words = line.split_whitespace();
+        !(words
+            .next()
+            .is_some_and(|w| w.eq_ignore_ascii_case(".model"))
+            && words.next() == Some(name))
+    });
+    let first = lines.next().unwrap_or_else(|| panic!("no .model {name}"));
+    let mut body = first
+        .split_whitespace()
+        .skip(3)
+        .collect::<Vec<_>>()
+        .join(" ");
+    for line in lines {
+        let Some(rest) = line.trim_start().strip_prefix('+') else {
+            break;
+        };
+        body.push(' ');
+        body.push_str(rest);
+    }
+
+    let mut card = HashMap::new();
+    let mut rest = body.trim_start();
+    while !rest.is_empty() {
+        let end = rest
+            .find(|c: char| c.is_whitespace() || c == '=')
+            .unwrap_or(rest.len());
+        let key = rest[..end].to_ascii_lowercase();
+        rest = rest[end..].trim_start();
+        rest = rest
+            .strip_prefix('=')
+            .unwrap_or_else(|| panic!("{name}: no '=' after {key}"))
+            .trim_start();
+        let (value, tail) = match rest.strip_prefix('\'') {
+            Some(quoted) => {
+                let end = quoted
+                    .find('\'')
+                    .unwrap_or_else(|| panic!("{name}: unclosed quote after {key}"));
+                (&quoted[..end], &quoted[end + 1..])
+            }
+            None => {
+                let end = rest.find(char::is_whitespace).unwrap_or(rest.len());
+                (&rest[..end], &rest[end..])
+            }
+        };
+        card.insert(key, value.trim().to_string());
+        rest = tail.trim_start();
+    }
+    card
+}
+
+struct Card {
+    cjorbot: f64,
+    cjorsti: f64,
+    cjorgat: f64,
+    vbirbot: f64,
+    vbirsti: f64,
+    vbirgat: f64,
+    pbot: f64,
+    psti: f64,
+    pgat: f64,
+    wot: f64,
+    dwq: f64,
+    lov: f64,
+    toxovo: f64,
+    epsroxo: f64,
+    novo: f64,
+    cfrw: f64,
+}
+
+fn card_for(raw: &HashMap<String, String>, corner: &HashMap<String, f64>, device: &Device) -> Card {
+    let name = device.kind.card();
+    let mut scope = corner.clone();
+    scope.insert("ng".into(), device.ng as f64);
+    // Extracted devices carry pre_layout = 0, which trims LOV by about 9 nm; the
+    // schematic default of 1 would give half as much overlap again.
+    scope.insert("pre_layout".into(), device.pre_layout as f64);
+    scope.insert("w".into(), device.w);
+    scope.insert("l".into(), device.l);
+    let get = |key: &str| {
+        let text = raw
+            .get(key)
+            .unwrap_or_else(|| panic!("{name} has no {key}"));
+        evaluate(text, &scope).unwrap_or_else(|e| panic!("{name} {key}: {e}"))
+    };
+
+    // The sums below follow PSP's global geometry scaling, the full JUNCAP2 split
+    // with the gate edge taken out of the perimeter, symmetric junctions and no
+    // drawn-width offset; stop if the kit ever changes any of these.
+    for (key, wanted) in [
+        ("swgeo", 1.0),
+        ("swjuncap", 3.0),
+        ("swjunasym", 0.0),
+        ("wvaro", 0.0),
+    ] {
+        assert_eq!(get(key), wanted, "{name}: {key} is no longer {wanted}");
+    }
+
+    Card {
+        cjorbot: get("cjorbot"),
+        cjorsti: get("cjorsti"),
+        cjorgat: get("cjorgat"),
+        vbirbot: get("vbirbot"),
+        vbirsti: get("vbirsti"),
+        vbirgat: get("vbirgat"),
+        pbot: get("pbot"),
+        psti: get("psti"),
+        pgat: get("pgat"),
+        wot: get("wot"),
+        dwq: get("dwq"),
+        lov: get("lov"),
+        toxovo: get("toxovo"),
+        epsroxo: get("epsroxo"),
+        novo: get("novo"),
+        cfrw: get("cfrw"),
+    }
+}
+
+// hand calculation
+
+/// Depletion charge of a junction at reverse bias `reverse`, from zero bias.
+fn depletion_charge(cj0: f64, vbi: f64, grading: f64, reverse: f64) -> f64 {
+    cj0 * vbi / (1.0 - grading) * ((1.0 + reverse / vbi).powf(1.0 - grading) - 1.0)
+}
+
+/// Gate overlap charge over CGOV at a gate-to-diffusion bias `depleting` (positive depletes the overlap).
+fn overlap_volts(depleting: f64, gamma: f64) -> f64 {
+    if depleting <= 0.0 {
+        return depleting;
+    }
+    let root = (depleting + gamma * gamma / 4.0).sqrt() - gamma / 2.0;
+    depleting - root * root
+}
+
+struct Share {
+    junction: f64,
+    overlap: f64,
+    fringe: f64,
+}
+
+fn device_charge(device: &Device, card: &Card) -> Share {
+    let fingers = device.ng as f64;
+    let width = device.w / fingers;
+    let effective = width - 2.0 * card.wot;
+
+    // Junction, bottom plus STI wall plus gate edge. We take the values at the cards'
+    // TRJ of 21 C and skip the scaling to 25 C, which moves the charge by about 0.2%.
+    let reverse = |z: f64| match device.kind {
+        Kind::Nmos => z - device.bulk_volts,
+        Kind::Pmos => device.bulk_volts - z,
+    };
+    let (low, high) = (reverse(0.0), reverse(SWING));
+    assert!(
+        low.min(high) >= 0.0,
+        "{}: the Z junction is forward biased over the swing",
+        device.instance
+    );
+    let perimeter = device.pd / fingers - effective;
+    let parts = [
+        (card.cjorbot * device.ad / fingers, card.vbirbot, card.pbot),
+        (card.cjorsti * perimeter, card.vbirsti, card.psti),
+        (card.cjorgat * effective, card.vbirgat, card.pgat),
+    ];
+    let junction: f64 = parts
+        .iter()
+        .map(|&(cj0, vbi, grading)| {
+            (depletion_charge(cj0, vbi, grading, high) - depletion_charge(cj0, vbi, grading, low))
+                .abs()
+        })
+        .sum();
+
+    // With the driver off, each gate on Z sits where the swing depletes its overlap,
+    // and even this heavily doped overlap loses about a fifth of CGOV over 1.2 V. We
+    // solve the depletion with NOVO as PSP does; a flat CGOV puts the sum 5% high.
+    let cox = EPS0 * card.epsroxo / card.toxovo;
+    let gamma = (2.0 * Q_E * EPSR_SI * EPS0 * card.novo).sqrt() / cox;
+    let cgov = cox * (effective + card.dwq) * card.lov;
+    let depleting = |z: f64| match device.kind {
+        Kind::Nmos => z - device.gate_volts,
+        Kind::Pmos => device.gate_volts - z,
+    };
+    let overlap = cgov
+        * (overlap_volts(depleting(SWING), gamma) - overlap_volts(depleting(0.0), gamma)).abs();
+
+    // cfrw is the fringe for a 1 um wide finger
+    let fringe = card.cfrw * (width + card.dwq) / 1e-6 * SWING;
+
+    Share {
+        junction: junction * fingers,
+        overlap: overlap * fingers,
+        fringe: fringe * fingers,
+    }
+}
+
+/// Z capacitance in farads from the extracted geometry and the tt cards, with the breakdown printed.
+fn hand_figure() -> f64 {
+    let node: Node = toml::from_str(&read(&repo().join("tests/cases/charz/z_node.toml")))
+        .unwrap_or_else(|e| panic!("z_node.toml: {e}"));
+    assert_eq!((node.cell.as_str(), node.pin.as_str()), (CELL, PIN));
+
+    let corner = corner_params(&read(&models().join("cornerMOSlv.lib")), CORNER);
+    let parm = read(&models().join("sg13g2_moslv_parm.lib"));
+    let nmos = model_card(&parm, Kind::Nmos.card());
+    let pmos = model_card(&parm, Kind::Pmos.card());
+
+    let fmt = |charge: f64| format!("{:.3}", charge / SWING * 1e15);
+    println!("{CELL} pin {PIN}, hand figure over 0 to {SWING} V, fF ({CORNER})");
+    println!(
+        "  {:<11}  {:<5} {:<5} {:>8} {:>8} {:>8} {:>8}",
+        "device", "gate", "bulk", "junction", "overlap", "fringe", "total"
+    );
+    let mut total = 0.0;
+    for device in &node.device {
+        let raw = if device.kind == Kind::Nmos {
+            &nmos
+        } else {
+            &pmos
+        };
+        let share = device_charge(device, &card_for(raw, &corner, device));
+        let sum = share.junction + share.overlap + share.fringe;
+        total += sum;
+        let kind = if device.kind == Kind::Nmos { "n" } else { "p" };
+        println!(
+            "  {:<11}  {:<5} {:<5} {:>8} {:>8} {:>8} {:>8}",
+            format!("{:<4} {:<4} {kind}", device.instance, device.schematic),
+            device.gate,
+            device.bulk,
+            fmt(share.junction),
+            fmt(share.overlap),
+            fmt(share.fringe),
+            fmt(sum),
+        );
+    }
+    for wire in &node.wire {
+        total += wire.c * SWING;
+        println!(
+            "  {:<5} to {:<42} {:>8}",
+            wire.name,
+            wire.net,
+            fmt(wire.c * SWING)
+        );
+    }
+    println!("  {:<51} {:>8}", "total", fmt(total));
+    total / SWING
+}
+
+// Liberty
+
+fn strip_comments(text: &str) -> String {
+    let mut out = String::with_capacity(text.len());
+    let mut rest = text;
+    while let Some(start) = rest.find("/*") {
+        out.push_str(&rest[..start]);
+        rest = rest[start + 2..]
+            .find("*/")
+            .map_or("", |end| &rest[start + 2 + end + 2..]);
+    }
+    out.push_str(rest);
+    out
+}
+
+/// Body of the group `kind (name) { ... }`, without its braces.
+fn group<'a>(text: &'a str, kind: &str, name: &str) -> Option<&'a str> {
+    let mut from = 0;
+    while let Some(at) = text[from..].find(kind) {
+        let start = from + at;
+        from = start + kind.len();
+        if text[..start].ends_with(|c: char| c.is_alphanumeric() || c == '_') {
+            continue;
+        }
+        let Some(rest) = text[from..].trim_start().strip_prefix('(') else {
+            continue;
+        };
+        let Some(close) = rest.find(')') else {
+            continue;
+        };
+        if rest[..close].trim().trim_matches('"') != name {
+            continue;
+        }
+        let Some(body) = rest[close + 1..].trim_start().strip_prefix('{') else {
+            continue;
+        };
+        let mut depth = 0;
+        for (i, c) in body.char_indices() {
+            match c {
+                '{' => depth += 1,
+                '}' if depth == 0 => return Some(&body[..i]),
+                '}' => depth -= 1,
+                _ => {}
+            }
+        }
+        return None;
+    }
+    None
+}
+
+/// Value of a simple attribute of this group itself, not of its subgroups.
+fn attribute<'a>(body: &'a str, name: &str) -> Option<&'a str> {
+    let mut depth = 0;
+    let mut start = 0;
+    for (i, c) in body.char_indices() {
+        match c {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    start = i + 1;
+                }
+            }
+            ';' if depth == 0 => {
+                let statement = &body[start..i];
+                start = i + 1;
+                if let Some((key, value)) = statement.split_once(':') {
+                    if key.trim() == name {
+                        return Some(value.trim());
+                    }
+                }
+            }
+            _ => {}
+        }
+    }
+    None
+}
+
+/// `capacitance` of one pin of one cell, in the library's unit (pF for our files).
+fn pin_capacitance(text: &str, cell: &str, pin: &str) -> Result<f64, String> {
+    let text = strip_comments(text);
+    let cell_body = group(&text, "cell", cell).ok_or_else(|| format!("no cell ({cell})"))?;
+    let pin_body =
+        group(cell_body, "pin", pin).ok_or_else(|| format!("cell {cell} has no pin ({pin})"))?;
+    let value = attribute(pin_body, "capacitance")
+        .ok_or_else(|| format!("pin {pin} of {cell} has no capacitance attribute"))?;
+    let number: f64 = value
+        .trim_matches('"')
+        .parse()
+        .map_err(|_| format!("pin {pin} of {cell}: capacitance '{value}' is not a number"))?;
+    if !(number.is_finite() && number > 0.0) {
+        return Err(format!(
+            "pin {pin} of {cell}: capacitance {number} is not a positive number"
+        ));
+    }
+    Ok(number)
+}
+
+#[test]
+fn hand_figure_agrees_with_liberty() {
+    let hand = hand_figure();
+
+    let path = repo().join(LIBERTY);
+    let text = read(&path);
+    let liberty = pin_capacitance(&text, CELL, PIN)
+        .unwrap_or_else(|e| panic!("{}: {e}", path.display()))
+        * 1e-12;
+    let ratio = hand / liberty;
+    println!(
+        "  liberty {:.3} fF, hand / liberty {ratio:.3}",
+        liberty * 1e15
+    );
+    assert!(
+        (0.9..=1.1).contains(&ratio),
+        "{CELL} pin {PIN}: hand {:.3} fF against liberty {:.3} fF, ratio {ratio:.3}",
+        hand * 1e15,
+        liberty * 1e15
+    );
+}
+
+const SAMPLE: &str = r#"library (sample) {
+  capacitive_load_unit (1,pf);
+  cell (ipso_other_1) {
+    pin (Z) { direction : output; capacitance : 0.009; }
+  }
+  cell (ipso_ebufn_fs_4) {
+    pg_pin (VBIAS) { pg_type : nwell; voltage_name : VBIAS; }
+    pin (A) { direction : input; capacitance : 0.003; }
+    pin (Z) {
+      direction : output;
+      /* driver off */
+      capacitance : 0.0063;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        capacitance : 0.7;
+      }
+    }
+  }
+}
+"#;
+
+#[test]
+fn reads_pin_capacitance() {
+    assert_eq!(pin_capacitance(SAMPLE, CELL, PIN), Ok(0.0063));
+    assert_eq!(pin_capacitance(SAMPLE, CELL, "A"), Ok(0.003));
+}
+
+#[test]
+fn missing_attribute_fails() {
+    let text = SAMPLE.replace("      capacitance : 0.0063;\n", "");
+    let error = pin_capacitance(&text, CELL, PIN).unwrap_err();
+    assert!(error.contains("no capacitance attribute"), "{error}");
+}
+
+#[test]
+fn garbled_number_fails() {
+    let text = SAMPLE.replace("0.0063", "0.0o63");
+    let error = pin_capacitance(&text, CELL, PIN).unwrap_err();
+    assert!(error.contains("'0.0o63' is not a number"), "{error}");
+}
+
+#[test]
+fn missing_cell_or_pin_fails() {
+    assert!(pin_capacitance(SAMPLE, "ipso_ebufn_fs_2", PIN)
+        .unwrap_err()
+        .contains("no cell"));
+    assert!(pin_capacitance(SAMPLE, CELL, "TE_B")
+        .unwrap_err()
+        .contains("has no pin"));
+}

@@ -1,0 +1,109 @@
+Characterisation
+================
+
+Every Liberty figure of the library comes from ngspice on the netlist that ``signoff extract`` writes from the
+generated GDS, with the kit's PSP models of the corner (``cornerMOSlv.lib``, sections mos_tt, mos_ss and mos_ff).
+``make characterise`` runs the extraction, then ``charz`` (crates/charz) for the three corners of the
+specification, then ``views`` (crates/views), which writes the Verilog models from the typical Liberty file. The
+built files land in build/lib and build/verilog, and ``make update`` copies them with the LEF into lib/, verilog/
+and lef/. signoff's rebuilt check holds the committed files to the ones CI builds.
+
+========================== ======= ======= ===========
+Library                    Process VDD     Temperature
+========================== ======= ======= ===========
+ipso_rail_tt_1p20V_25C     tt      1.20 V  25 C
+ipso_rail_ss_1p08V_125C    ss      1.08 V  125 C
+ipso_rail_ff_1p32V_m40C    ff      1.32 V  -40 C
+========================== ======= ======= ===========
+
+Runs
+----
+
+The function of each output is kept by hand in cells/NAME/liberty.toml, in Liberty's syntax, and the pins come
+from the schematic's ``.subckt`` line. VDD, VSS and VBIAS are pg_pins (VBIAS with pg_type nwell), held at VDD, 0 V
+and VDD in every run. From the function, charz finds every transient that switches one input in one state of the
+others and moves an output (combinational), turns it on (three_state_enable) or releases it (three_state_disable).
+For ipso_ebufn_fs_4 these are six cases:
+
+========= ============ ===================== ===========================
+Input     Other input  Arc                   Liberty table
+========= ============ ===================== ===========================
+A rises   TE_B = 0     combinational         cell_rise
+A falls   TE_B = 0     combinational         cell_fall
+TE_B falls A = 1       three_state_enable    cell_rise (Z to 1)
+TE_B falls A = 0       three_state_enable    cell_fall (Z to 0)
+TE_B rises A = 0       three_state_disable   cell_rise (0 to Z)
+TE_B rises A = 1       three_state_disable   cell_fall (1 to Z)
+========= ============ ===================== ===========================
+
+One ngspice run covers every case of a cell at one point of the kit's 7 by 7 index (input slew 18.6 ps to
+2.507 ns, load 1 fF to 300 fF), each case as a transient of its own. One more run per cell and corner measures pin
+capacitance and leakage. For the two cells this makes 51 runs per corner, 153 in all. Each run is single-threaded
+in its own folder under build/charz, and ``--jobs`` sets how many run at once. A run that ngspice voids, or a log
+that lacks any measure or holds an unparsed one, stops charz before any file is written. Where several states of
+the other inputs move an output the same way, the table takes the state with the greatest delay, and its slew and
+energy with it.
+
+Definitions
+-----------
+
+The input is a straight ramp over the whole swing, in slew / 0.6, so that its 20 to 80% time is the index slew.
+Delays run from 50% of the input to 50% of the output, and slews from 20 to 80% of the output. The index load is the
+capacitor on Z. The cell's own capacitance at Z is in the netlist and is not part of the index. The kit's
+sg13g2_ebufn tables are indexed by load plus their own Z capacitance, so at one index value they see a lighter
+external load than ours.
+
+============================ =======================================================================================
+Figure                       How it is taken
+============================ =======================================================================================
+enable delay and slew        Z is held at the other rail through 1 mS until 40 ps before the input edge, then
+                             released.
+disable delay                Z is held at VDD / 2 through 1 S, and the delay ends where the driver's current into it
+                             has fallen to 10% of its value before the edge. The hold makes the figure independent of
+                             the load, as in the kit's tables.
+disable transition           the time from 80% to 20% of that current
+internal energy              charge from VDD and VBIAS over the transient, times VDD, less leakage (the mean of the
+                             supply currents at the start and the end) and less C V\ :sup:`2` of the load where Z rises.
+                             Enable arcs carry the energy of TE_B, and disable arcs carry none.
+pin capacitance              charge over swing of a 100 ps ramp, for both edges and every state of the other inputs.
+                             Z is measured with the driver off (TE_B = 1), driven through 10 mS.
+leakage                      an operating point in every input state, summing the power that every source delivers.
+                             cell_leakage_power is the mean of the states.
+max_capacitance              the largest index load, 300 fF
+============================ =======================================================================================
+
+The disable figures are the only timing that signoff does not simulate again. crates/charz/tests/second_simulation.rs
+compares both at one index point with a deck of its own (tests/cases/charz/disable.sp), which holds Z with an ideal
+source, and the 0 to Z and 1 to Z delays differ by a factor of three there, so a swapped edge fails it. The Z
+capacitance is compared with a hand sum of the junction, overlap and fringe charges of the devices on Z and the
+wiring capacitances to Z (crates/charz/tests/z_capacitance.rs).
+
+Verilog
+-------
+
+``views`` writes verilog/NAME.v with the function as a continuous assignment (``assign Z = (TE_B) ? 1'bz : (A);``)
+and a specify block. Each path delay is the cell_rise or cell_fall table of the typical library at input slew
+18.6 ps and load 39 fF. A three-state path gives six delays in the order 01, 10, 0z, z1, 1z, z0, where z1 and z0 are
+the enable tables, 0z and 1z the disable tables, and 01 and 10 repeat the enable tables.
+
+Results
+-------
+
+At tt, input slew 18.6 ps and load 39 fF, from lib/ipso_rail_tt_1p20V_25C.lib as written by ``make characterise``
+for this commit, and from the kit's sg13g2_stdcell_typ_1p20V_25C. The kit's tables are read at an index of 39 fF
+and at 39 fF plus its own Z capacitance (8.8 fF rising, 14.5 fF falling), which is our load convention.
+
+============================== =============== =========================== ============================
+Figure                         ipso_ebufn_fs_4 sg13g2_ebufn_4, index 39 fF sg13g2_ebufn_4, load 39 fF
+============================== =============== =========================== ============================
+A to Z rise                    130.0 ps        119.3 ps                    133.0 ps
+A to Z fall                    119.8 ps        114.0 ps                    131.5 ps
+A to Z rise plus fall energy   38.5 fJ         35.0 fJ                     35.5 fJ
+TE_B to Z enable, Z rising     176.3 ps        78.2 ps                     91.2 ps
+Z pin capacitance              6.31 fF         11.7 fF                     11.7 fF
+leakage, mean of the states    325 pW          376 pW                      376 pW
+============================== =============== =========================== ============================
+
+The enable delay is longer than the kit's because TE_B passes the EN inverter and the NAND or the NOR before MP or MN
+turns on. Input passive power (the energy of an input edge that moves no output) is not written yet, and neither is
+the energy of the disable arcs.

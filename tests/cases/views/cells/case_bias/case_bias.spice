@@ -1,0 +1,2 @@
+.subckt case_bias VBIAS VDD VSS
+.ends case_bias

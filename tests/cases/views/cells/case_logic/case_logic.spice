@@ -1,0 +1,2 @@
+.subckt case_logic A B C Y VDD VSS
+.ends case_logic
