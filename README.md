@@ -8,7 +8,7 @@ Every cell sits on the double-height site `ipso_dbl` (0.48 by 7.56 um, VSS, VDD 
 
 | Cell | Function | State |
 |---|---|---|
-| ipso_wellbias_1 | VBIAS from VDD, blocked from VDD when VDD is lost | drawn |
+| ipso_wellbias_1 | VBIAS from VDD, blocked from VDD when VDD is lost | drawn; in the Liberty files with its pg_pins and leakage, no timing |
 | ipso_ebufn_fs_4 | Z = A while TE_B = 0, else Z floats | drawn, characterised at tt, ss and ff |
 | ipso_einvn_fs_2 | Z = !A while TE_B = 0, else Z floats | planned |
 | ipso_rxbuf_c1 | Y = A, with clamps at A | planned |
