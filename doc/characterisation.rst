@@ -76,7 +76,7 @@ The disable figures are the only timing that signoff does not simulate again. cr
 compares both at one index point with a deck of its own (tests/cases/charz/disable.sp), which holds Z with an ideal
 source, and the 0 to Z and 1 to Z delays differ by a factor of three there, so a swapped edge fails it. The Z
 capacitance is compared with a hand sum of the junction, overlap and fringe charges of the devices on Z and the
-wiring capacitances to Z (crates/charz/tests/z_capacitance.rs).
+wiring capacitances to Z (crates/views/tests/z_capacitance.rs).
 
 Verilog
 -------

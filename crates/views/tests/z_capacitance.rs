@@ -486,102 +486,16 @@ fn hand_figure() -> f64 {
     total / SWING
 }
 
-// Liberty
-
-fn strip_comments(text: &str) -> String {
-    let mut out = String::with_capacity(text.len());
-    let mut rest = text;
-    while let Some(start) = rest.find("/*") {
-        out.push_str(&rest[..start]);
-        rest = rest[start + 2..]
-            .find("*/")
-            .map_or("", |end| &rest[start + 2 + end + 2..]);
-    }
-    out.push_str(rest);
-    out
-}
-
-/// Body of the group `kind (name) { ... }`, without its braces.
-fn group<'a>(text: &'a str, kind: &str, name: &str) -> Option<&'a str> {
-    let mut from = 0;
-    while let Some(at) = text[from..].find(kind) {
-        let start = from + at;
-        from = start + kind.len();
-        if text[..start].ends_with(|c: char| c.is_alphanumeric() || c == '_') {
-            continue;
-        }
-        let Some(rest) = text[from..].trim_start().strip_prefix('(') else {
-            continue;
-        };
-        let Some(close) = rest.find(')') else {
-            continue;
-        };
-        if rest[..close].trim().trim_matches('"') != name {
-            continue;
-        }
-        let Some(body) = rest[close + 1..].trim_start().strip_prefix('{') else {
-            continue;
-        };
-        let mut depth = 0;
-        for (i, c) in body.char_indices() {
-            match c {
-                '{' => depth += 1,
-                '}' if depth == 0 => return Some(&body[..i]),
-                '}' => depth -= 1,
-                _ => {}
-            }
-        }
-        return None;
-    }
-    None
-}
-
-/// Value of a simple attribute of this group itself, not of its subgroups.
-fn attribute<'a>(body: &'a str, name: &str) -> Option<&'a str> {
-    let mut depth = 0;
-    let mut start = 0;
-    for (i, c) in body.char_indices() {
-        match c {
-            '{' => depth += 1,
-            '}' => {
-                depth -= 1;
-                if depth == 0 {
-                    start = i + 1;
-                }
-            }
-            ';' if depth == 0 => {
-                let statement = &body[start..i];
-                start = i + 1;
-                if let Some((key, value)) = statement.split_once(':') {
-                    if key.trim() == name {
-                        return Some(value.trim());
-                    }
-                }
-            }
-            _ => {}
-        }
-    }
-    None
-}
-
-/// `capacitance` of one pin of one cell, in the library's unit (pF for our files).
-fn pin_capacitance(text: &str, cell: &str, pin: &str) -> Result<f64, String> {
-    let text = strip_comments(text);
-    let cell_body = group(&text, "cell", cell).ok_or_else(|| format!("no cell ({cell})"))?;
-    let pin_body =
-        group(cell_body, "pin", pin).ok_or_else(|| format!("cell {cell} has no pin ({pin})"))?;
-    let value = attribute(pin_body, "capacitance")
-        .ok_or_else(|| format!("pin {pin} of {cell} has no capacitance attribute"))?;
-    let number: f64 = value
-        .trim_matches('"')
-        .parse()
-        .map_err(|_| format!("pin {pin} of {cell}: capacitance '{value}' is not a number"))?;
-    if !(number.is_finite() && number > 0.0) {
-        return Err(format!(
-            "pin {pin} of {cell}: capacitance {number} is not a positive number"
-        ));
-    }
-    Ok(number)
+/// `capacitance` of one pin of one cell, in pF.
+fn pin_capacitance(path: &Path, cell: &str, pin: &str) -> Result<f64, String> {
+    let library = views::read_liberty(path)?;
+    let pin_group = library
+        .group("cell", cell)
+        .ok_or_else(|| format!("no cell ({cell})"))?
+        .group("pin", pin)
+        .ok_or_else(|| format!("cell {cell} has no pin ({pin})"))?;
+    let value = pin_group.simple("capacitance").ok_or_else(|| format!("pin {pin} of {cell} has no capacitance"))?;
+    value.parse().map_err(|_| format!("pin {pin} of {cell}: capacitance '{value}' is not a number"))
 }
 
 #[test]
@@ -589,10 +503,7 @@ fn hand_figure_agrees_with_liberty() {
     let hand = hand_figure();
 
     let path = repo().join(LIBERTY);
-    let text = read(&path);
-    let liberty = pin_capacitance(&text, CELL, PIN)
-        .unwrap_or_else(|e| panic!("{}: {e}", path.display()))
-        * 1e-12;
+    let liberty = pin_capacitance(&path, CELL, PIN).unwrap_or_else(|e| panic!("{}: {e}", path.display())) * 1e-12;
     let ratio = hand / liberty;
     println!(
         "  liberty {:.3} fF, hand / liberty {ratio:.3}",
@@ -606,54 +517,12 @@ fn hand_figure_agrees_with_liberty() {
     );
 }
 
-const SAMPLE: &str = r#"library (sample) {
-  capacitive_load_unit (1,pf);
-  cell (ipso_other_1) {
-    pin (Z) { direction : output; capacitance : 0.009; }
-  }
-  cell (ipso_ebufn_fs_4) {
-    pg_pin (VBIAS) { pg_type : nwell; voltage_name : VBIAS; }
-    pin (A) { direction : input; capacitance : 0.003; }
-    pin (Z) {
-      direction : output;
-      /* driver off */
-      capacitance : 0.0063;
-      max_capacitance : 0.3;
-      timing () {
-        related_pin : "A";
-        capacitance : 0.7;
-      }
-    }
-  }
-}
-"#;
-
 #[test]
-fn reads_pin_capacitance() {
-    assert_eq!(pin_capacitance(SAMPLE, CELL, PIN), Ok(0.0063));
-    assert_eq!(pin_capacitance(SAMPLE, CELL, "A"), Ok(0.003));
-}
-
-#[test]
-fn missing_attribute_fails() {
-    let text = SAMPLE.replace("      capacitance : 0.0063;\n", "");
-    let error = pin_capacitance(&text, CELL, PIN).unwrap_err();
-    assert!(error.contains("no capacitance attribute"), "{error}");
-}
-
-#[test]
-fn garbled_number_fails() {
-    let text = SAMPLE.replace("0.0063", "0.0o63");
-    let error = pin_capacitance(&text, CELL, PIN).unwrap_err();
-    assert!(error.contains("'0.0o63' is not a number"), "{error}");
-}
-
-#[test]
-fn missing_cell_or_pin_fails() {
-    assert!(pin_capacitance(SAMPLE, "ipso_ebufn_fs_2", PIN)
-        .unwrap_err()
-        .contains("no cell"));
-    assert!(pin_capacitance(SAMPLE, CELL, "TE_B")
-        .unwrap_err()
-        .contains("has no pin"));
+fn missing_cell_pin_or_capacitance_fails() {
+    let case = repo().join("tests/cases/views/case.lib");
+    assert_eq!(pin_capacitance(&case, "case_ebufn", "Z").unwrap(), 0.005);
+    assert!(pin_capacitance(&case, "case_none", "Z").is_err());
+    assert!(pin_capacitance(&case, "case_ebufn", "Y").is_err());
+    assert!(pin_capacitance(&case, "case_logic", "A").is_err());
+    assert!(pin_capacitance(&repo().join("tests/cases/views/absent.lib"), CELL, PIN).is_err());
 }
