@@ -10,12 +10,12 @@ JOBS ?= $(shell nproc)
 SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 TYPICAL := build/lib/ipso_rail_tt_1p20V_25C.lib
 
-.PHONY: all views layout characterise update test signoff clean
+.PHONY: all views layout characterise update test signoff curves clean
 
 all: views signoff
 
-$(BIN)/cellgen $(BIN)/charz $(BIN)/views &: $(SOURCES)
-	cargo build --release --locked -p cellgen -p charz -p views
+$(BIN)/cellgen $(BIN)/charz $(BIN)/views $(BIN)/benchpost &: $(SOURCES)
+	cargo build --release --locked -p cellgen -p charz -p views -p benchpost
 
 views:
 	$(MAKE) layout
@@ -44,8 +44,14 @@ update:
 test:
 	cargo test --release --locked --workspace
 
-signoff: views
+# the power-down benches read their figures through benchpost
+signoff: views $(BIN)/benchpost
 	signoff run signoff/ipso.toml
+
+# back-feed curves of the last signoff run, for the datasheets and doc/specification.rst
+curves: $(BIN)/benchpost
+	$(BIN)/benchpost collect build/signoff/ipso/spec/backfeed reports/backfeed.csv
+	$(BIN)/benchpost plot reports/backfeed.csv doc/backfeed.svg --at tt:25 --at ff:125
 
 clean:
 	rm -rf build target

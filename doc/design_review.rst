@@ -3,9 +3,10 @@ Design review
 
 This is the project's own record of the failing cases found by reviewing the plan, each with the fix that the design
 takes (or the reason there is none) and the test or run that covers it. Rows 1 to 10 are the findings of the design
-review of the first plan, and rows P1 to P3 those of the review of the placement change. At this point the layout
-generator, the layouts of the well-bias cell ipso_wellbias_1 and the driver ipso_ebufn_fs_4, and their Liberty and
-Verilog views exist, and every cell, bench, fault and block run that is not built yet has its own row in
+review of the first plan, rows P1 to P3 those of the review of the placement change, and rows B1 to B5 those of
+the review of the back-feed finding. At this point the layout generator, the layouts of the well-bias cell
+ipso_wellbias_1 and the driver ipso_ebufn_fs_4, their Liberty and Verilog views and the power-down benches exist
+(doc/specification.rst), and every cell, bench, fault and block run that is not built yet has its own row in
 signoff/pending.
 
 Cases from the first review
@@ -28,8 +29,8 @@ Cases from the first review
      - The typical limit is 5 nA with a written reason, and the worst-case limit is 2000 nA. The kit figure for
        comparison is corrected to 0.12 to 0.28 nA (the kit Liberty's unit is 1 pW), and the leakage breakdown no longer
        names MB as the main path.
-     - powerdown bench, rows pd_leak_typ and pd_leak_max at every corner and temperature. Not built yet; listed in
-       signoff/pending.
+     - powerdown bench, rows pd_leak_typ and pd_leak_max at every corner and temperature, both met (2.36 nA at tt,
+       25 C and 388 nA at ff, 125 C, doc/specification.rst).
    * - 2
      - With VDD floating, subthreshold current through MP charged the rail. On a rail of 1 pF and 1 GOhm a 400 ns pulse
        at ff, 125 C lifted VDD to 253 mV and the second bit to 165 mV. With the bus held high the rail settled at 0.26 V
@@ -38,7 +39,8 @@ Cases from the first review
      - The dead rail is modelled as 10 pF in parallel with 1,000 kit inverters, the pulse train is stated (20 ns rise, 1
        us high, five pulses), and the float rows run at -40, 25 and 125 C. On that model the concept rail peaked at 4 mV
        (tt, 25 C) and 19 mV (ff, 125 C).
-     - floatpulse bench, rows float_vdd and float_out. Not built yet; listed in signoff/pending.
+     - floatpulse bench, rows float_vdd and float_out at every corner and temperature, both met (at most 20.4 mV
+       and 12.4 mV).
    * - 3
      - The supply of a live block is removed while the bus is high. On the small rail model the rail sagged only to
        0.38 V (tt, 25 C) and 0.55 V (125 C), and the second bit rose to 0.53 V. The planned bench started with VDD at
@@ -48,8 +50,8 @@ Cases from the first review
        reverse-current comparator on MB, and at 0.81 V (tt, 25 C) with MB removed, because the current flows through MP
        in weak inversion. A VDD-level detector was not simulated and would have no margin below the lowest live VDD. The
        case stays open in the ipso-rail architecture, section "Supply removed while the bus is high", with candidates.
-     - floatremoval bench, row float_removal, which stays pending until a fix is shown to work. Not built yet; listed in
-       signoff/pending.
+     - floatremoval bench, row float_removal. It fails at every corner and temperature (0.82 to 1.13 V with the bus
+       high against 3 mV or less with it low) and stays in signoff/pending until a fix is shown to work.
    * - 4
      - With the pass PMOS gate on Z, a disabled driver left GP one NMOS threshold below VDD while the bus was high. A
        bus at 1.32 V then pushed 15 to 35 uA into a live 1.08 V rail for microseconds, and bus turnaround drew 119 uA
@@ -99,14 +101,13 @@ Cases from the first review
      - medium
      - A wellbias bench forces VBIAS high with VDD at 0 V. The fault draws 20 to 300 uA there and the good cell under
        1 nA, so the fault is named against bias_block.
-     - wellbias bench, row bias_block, and the no_bias_keeper fault entry. The cell exists, but the bench and the fault
-       are not built yet; listed in signoff/pending.
+     - wellbias bench, row bias_block (met, at most 27.4 nA at ff, 125 C), and the no_bias_keeper fault entry.
    * - 10
      - The well_to_vdd fault was named against pd_leak_typ, which the good design could not pass.
      - medium
      - The fault is named against pd_leak_max, which the good design passes with margin and the fault exceeds by orders
        of magnitude.
-     - well_to_vdd fault entry. Not built yet; listed in signoff/pending.
+     - fault entries well_to_vdd_lvs (fails lvs) and well_to_vdd_spec (fails spec:pd_leak_max).
 
 Cases from the second review
 ----------------------------
@@ -153,7 +154,8 @@ rule for each is written into its row of signoff/pending until its bench exists.
        ramped. Receiver inputs with their clamps, and the multiplexer and bus-hold pins, escape in the same way.
      - The powerdown bench ramps the bus pin of every cell in turn with the other pins at 0 V, and prints the greatest
        current and the cell it belongs to.
-     - Not built yet; the rule and the case are in row powerdown_every_pin in signoff/pending.
+     - The powerdown bench ramps the bus pin of every bus cell in turn and names the cell of the greatest current.
+       ipso_ebufn_fs_4 is the only bus cell so far; each new one joins the bench when it is drawn.
 
 Cases from the review of the placement change
 ---------------------------------------------
@@ -190,8 +192,8 @@ works in strips (doc/layout.rst), and the review of that change found the three 
        through the K PMOS in the driver, GB through MK in the bias cell). The topology reader refuses such a device
        with a message that names the device, the net and the rule.
      - topology tests bus_pin_diffusion_in_a_vdd_well_is_refused (MP), keeper_node_in_a_vdd_well_is_refused (MTP)
-       and vbias_diffusion_in_a_vdd_well_is_refused (MB). The powerdown and wellbias benches and the well_to_vdd
-       fault are not built yet (signoff/pending).
+       and vbias_diffusion_in_a_vdd_well_is_refused (MB), the powerdown and wellbias benches, and the well_to_vdd
+       fault entries.
    * - P3
      - The VBIAS pin at x = 2.30 to 2.50 um must lie over the island, so the left gap holds at most 1.30 um of active.
        A two-finger NMOS strip in the left column moved the island past the pin.
@@ -199,3 +201,58 @@ works in strips (doc/layout.rst), and the review of that change found the three 
      - The left column holds one vertical-gate finger per tier or a stack of horizontal-gate fingers, and the search
        refuses a wider left strip with the VBIAS message. Everything that widens the cell goes right of the island.
      - generator test wide_left_strip_is_refused_with_the_vbias_message
+
+Cases from the review of the back-feed finding
+----------------------------------------------
+
+The powerdown bench holds the rail at exactly 0 V. A DC sweep of the rail with the bus held high found the bus
+feeding microamperes into the rail at mid-rail and the floating rail bistable, and the review of that finding gave
+the five cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - B1
+     - A 1 ms window for float_hold passes a rail that is being back-powered. At tt, -40 C the concept read 15.5 mV
+       at 1 ms, crossed 100 mV at 11 ms and stood at 0.246 V at 60 ms.
+     - high
+     - float_hold is judged by the rail's first stable operating point above 0 V, from the net current into the
+       rail against its voltage, and a transient with no fixed window confirms it.
+     - floathold bench, row float_hold. It fails at tt -40 C (243 mV), ff -40 C (285 mV) and ff 25 C (267 mV), and
+       the sweep and the transient agree within 0.3 mV at every point. crates/benchpost tests the crossing picker
+       and the settling rule.
+   * - B2
+     - The rule of use hides the gate-keeper fault. With TE_B held high on the TE_B series variant and MPK removed,
+       the rail read 3 to 13 mV, against 0.81 to 0.92 V with TE_B at 0 V.
+     - high
+     - Both drivers of the floatpulse bench take TE_B and A from kit cells on the dead rail (TE_B low, A high), and
+       the no_gatekeeper fault is judged there.
+     - floatpulse bench and the no_gatekeeper fault entry (fails spec:float_out).
+   * - B3
+     - The TE_B series device was checked only with TE_B high. With TE_B and A at the rail it does nothing, and the
+       weaker keeper that cut the keeper path raised the MP branch from 10.4 to 18.6 uA.
+     - high
+     - Every candidate is judged in both control states.
+     - backfeed bench, held and dead-core sweeps for every bus cell. Both fail for ipso_ebufn_fs_4 (26.5 uA held
+       and 1.32 uA dead-core at tt, 25 C), which stays in signoff/pending.
+   * - B4
+     - The back-feed figure left out current from the pin to VSS through the K generator, 6.8 uA at 0.62 V at tt
+       while the current into the rail was 22.6 nA.
+     - medium
+     - The backfeed bench reports the greatest pin current and the greatest current into the rail, and the limit
+       applies to the pin current.
+     - backfeed bench, figures pin_held_na, pin_dead_na, rail_held_na and rail_dead_na, rows backfeed and
+       backfeed_typ on pin_na.
+   * - B5
+     - Above about Z less a PMOS threshold a core with TE_B low is an enabled driver on a low supply (406 uA into
+       the rail at 0.75 V at tt), which no keeper can stop.
+     - medium
+     - The dead-core sweep runs from 0 V to 0.4 V only. Above that, only the rule of use or a rail-valid detector
+       protects the bus.
+     - backfeed bench, dead-core sweep from 0 V to 0.4 V.

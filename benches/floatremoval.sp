@@ -1,0 +1,65 @@
+floatremoval bench
+* The supply of a live block is removed at time 0, leaving its rail open at the corner's
+* VDD, with TE_B held high by an always-on source. Two copies of the block run side by
+* side, one with the bus bit held high and one with it low, each until its rail settles.
+
+* bus high
+crail_high rail_high 0 10p
+xload_high load_high 0 rail_high 0 sg13g2_inv_1 m=1000
+xa1_high a1_high 0 rail_high 0 sg13g2_inv_1
+xa2_high a2_high 0 rail_high 0 sg13g2_inv_1
+xbias_high vbias_high rail_high 0 ipso_wellbias_1
+xbuf1_high a1_high teb bus1_high vbias_high rail_high 0 ipso_ebufn_fs_4
+xbuf2_high a2_high teb bus2_high vbias_high rail_high 0 ipso_ebufn_fs_4
+vbus1_high bus1_high 0 {vdd}
+rbus2_high bus2_high 0 100k
+
+* bus low
+crail_low rail_low 0 10p
+xload_low load_low 0 rail_low 0 sg13g2_inv_1 m=1000
+xa1_low a1_low 0 rail_low 0 sg13g2_inv_1
+xa2_low a2_low 0 rail_low 0 sg13g2_inv_1
+xbias_low vbias_low rail_low 0 ipso_wellbias_1
+xbuf1_low a1_low teb bus1_low vbias_low rail_low 0 ipso_ebufn_fs_4
+xbuf2_low a2_low teb bus2_low vbias_low rail_low 0 ipso_ebufn_fs_4
+vbus1_low bus1_low 0 0
+rbus2_low bus2_low 0 100k
+
+* always-on TE_B
+vteb teb 0 {vdd}
+
+.ic v(rail_high)={vdd} v(rail_low)={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Settled when each rail moves less than 1 mV over the last three quarters of the run.
+* The run is lengthened fourfold until then, at most twelve times.
+setplot const
+let tstop = 1e-4
+let count = 0
+setplot
+while count < 12
+  let tstep = tstop / 500
+  tran $&tstep $&tstop
+  let tquarter = tstop / 4
+  meas tran vquarter_high find v(rail_high) at=$&tquarter
+  meas tran vquarter_low find v(rail_low) at=$&tquarter
+  let vrail_high = v(rail_high)
+  let vrail_low = v(rail_low)
+  let vend_high = vrail_high[length(vrail_high) - 1]
+  let vend_low = vrail_low[length(vrail_low) - 1]
+  if abs(vend_high - vquarter_high) < 1e-3 & abs(vend_low - vquarter_low) < 1e-3
+    break
+  end
+  let const.tstop = tstop * 4
+  let const.count = count + 1
+end
+
+let vrail = vrail_high
+wrdata removal_high.dat vrail
+let vrail = vrail_low
+wrdata removal_low.dat vrail
+.endc
+.end

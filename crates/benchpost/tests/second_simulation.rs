@@ -1,0 +1,111 @@
+//! The bench figures against simulations of their own, on the schematics at tt, 25 C.
+
+use benchpost::float::floathold;
+use benchpost::powerdown::powerdown;
+use benchpost::table::Table;
+use charz::run::{run_one, Job};
+use std::path::{Path, PathBuf};
+
+fn repo() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn pdk() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is not set")).join("ihp-sg13g2")
+}
+
+fn models() -> String {
+    pdk().join("libs.tech/ngspice/models/cornerMOSlv.lib").display().to_string()
+}
+
+/// Our schematics, with each kit transistor called as the subcircuit it is, and the kit's cells.
+fn netlist(folder: &Path) -> PathBuf {
+    let mut text = String::new();
+    for cell in ["ipso_wellbias_1", "ipso_ebufn_fs_4"] {
+        let source = std::fs::read_to_string(repo().join(format!("cells/{cell}/{cell}.spice"))).unwrap();
+        for line in source.lines() {
+            text += &if line.starts_with('M') { format!("X{line}\n") } else { format!("{line}\n") };
+        }
+    }
+    text += &format!(".include {}\n", pdk().join("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").display());
+    std::fs::create_dir_all(folder).unwrap();
+    let path = folder.join("cells.spice");
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+/// A bench deck as signoff runs it: its title, the models and conditions of tt at 25 C, the cells, then its body.
+fn run_bench(work: &Path, bench: &str) -> PathBuf {
+    let folder = work.join(bench);
+    let cells = netlist(&folder);
+    let deck = std::fs::read_to_string(repo().join(format!("benches/{bench}.sp"))).unwrap();
+    let (title, body) = deck.split_once('\n').unwrap();
+    let text = format!("{title}\n.lib {} mos_tt\n.temp 25\n.param vdd=1.2\n.include {}\n{body}", models(), cells.display());
+    run_one(&Job { folder: folder.clone(), deck: text }, &pdk()).unwrap();
+    folder
+}
+
+fn figure(text: &str, name: &str) -> f64 {
+    text.lines()
+        .find_map(|l| l.strip_prefix(name)?.trim().strip_prefix('=')?.trim().parse().ok())
+        .unwrap_or_else(|| panic!("no {name} in\n{text}"))
+}
+
+fn work(tag: &str) -> PathBuf {
+    std::env::temp_dir().join(format!("benchpost_second_{tag}_{}", std::process::id()))
+}
+
+#[test]
+fn powerdown_figure_matches_an_operating_point() {
+    let work = work("powerdown");
+    let bench = run_bench(&work, "powerdown");
+    let text = powerdown(&bench, "sg13g2_ebufn_2", &["ipso_ebufn_fs_4".to_string()]).unwrap();
+    let figure_na = figure(&text, "pin_leak_na");
+
+    let folder = work.join("op");
+    let cells = netlist(&folder);
+    let deck = std::fs::read_to_string(repo().join("tests/cases/benchpost/second/powerdown_op.sp"))
+        .unwrap()
+        .replace("MODELS", &models())
+        .replace("NETLIST", &cells.display().to_string());
+    let log = run_one(&Job { folder, deck }, &pdk()).unwrap();
+    let op_na = figure(&log, "pin_current") * 1e9;
+
+    println!("pin_leak_na {figure_na:.4}, operating point at 1.2 V {op_na:.4} nA");
+    assert!(op_na > 0.0);
+    assert!((figure_na / op_na - 1.0).abs() < 0.01, "{figure_na} nA against {op_na} nA");
+    std::fs::remove_dir_all(&work).ok();
+}
+
+#[test]
+fn backfeed_at_zero_rail_matches_powerdown_at_full_pin() {
+    let work = work("backfeed");
+    let powerdown = run_bench(&work, "powerdown");
+    let backfeed = run_bench(&work, "backfeed");
+
+    // dead core at 0 V is the powerdown circuit with the pin at VDD
+    let pd = Table::read(&powerdown.join("pd_ipso_ebufn_fs_4.dat"), "v-sweep", &["ipin"]).unwrap();
+    let bf = Table::read(&backfeed.join("bf_dead_ipso_ebufn_fs_4.dat"), "v-sweep", &["ipin"]).unwrap();
+    let (pd_volts, pd_amps) = (pd.column("v-sweep").unwrap(), pd.column("ipin").unwrap());
+    let (bf_volts, bf_amps) = (bf.column("v-sweep").unwrap(), bf.column("ipin").unwrap());
+    assert!((pd_volts[pd_volts.len() - 1] - 1.2).abs() < 1e-9 && bf_volts[0] == 0.0);
+    let (pd_na, bf_na) = (pd_amps[pd_amps.len() - 1] * 1e9, bf_amps[0] * 1e9);
+
+    println!("powerdown at 1.2 V {pd_na:.4} nA, backfeed at rail 0 V {bf_na:.4} nA");
+    assert!(pd_na > 0.0);
+    assert!((bf_na / pd_na - 1.0).abs() < 0.01, "{bf_na} nA against {pd_na} nA");
+    std::fs::remove_dir_all(&work).ok();
+}
+
+#[test]
+fn float_hold_sweep_matches_the_end_of_its_transient() {
+    let work = work("floathold");
+    let bench = run_bench(&work, "floathold");
+    let text = floathold(&bench).unwrap();
+    let (sweep_mv, tran_mv) = (figure(&text, "float_hold_mv"), figure(&text, "float_hold_tran_mv"));
+
+    println!("float_hold {sweep_mv:.3} mV from the sweep, {tran_mv:.3} mV at the end of the transient");
+    assert!(sweep_mv > 0.0);
+    assert!((sweep_mv - tran_mv).abs() < 1.0, "{sweep_mv} mV against {tran_mv} mV");
+    std::fs::remove_dir_all(&work).ok();
+}

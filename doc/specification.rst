@@ -1,0 +1,346 @@
+Specification
+=============
+
+A bus cell of ipso-rail must behave like a kit cell while its block is powered, and draw almost nothing from the
+bus while the block's VDD is at 0 V or floating. The rows below hold the library to the second half of that. Each
+row is a ``[[spec]]`` entry that ``signoff run signoff/ipso.toml`` judges on the extracted netlists of the layouts,
+at every corner of the specification (tt 1.20 V, ss 1.08 V and ff 1.32 V) and, for the power-down rows, at -40, 25
+and 125 C at each corner, because leakage is worst where the kit ships no Liberty (ff at 125 C).
+
+The limits of the first five rows are locked in signoff/ipso.limits.toml. The project adds the back-feed rows in
+signoff/ipso.toml. A row that the design does not meet yet stays in signoff/pending with its measured values.
+
+Rows
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 10 16 36
+
+   * - Row
+     - Bench and figure
+     - Limit
+     - Corners
+     - Reason
+   * - pd_leak_typ
+     - powerdown.pin_leak_na
+     - 5 nA
+     - tt, 25 C
+     - A dead 32-bit bus at 5 nA a pin draws 160 nA, the standby leakage of about 600 powered sg13g2_ebufn_2
+       cells and six orders below what one sg13g2_ebufn_2 pin draws in the same bench.
+   * - pd_leak_max
+     - powerdown.pin_leak_na
+     - 2000 nA
+     - all, -40 to 125 C
+     - Leaves room for the fast hot corner, where the off current of the output PMOS MP dominates.
+   * - float_vdd
+     - floatpulse.vdd_rise_mv
+     - 100 mV
+     - all, -40 to 125 C
+     - A dead block must stay dead, so a bus that toggles may not lift its rail to where its gates start to
+       conduct.
+   * - float_out
+     - floatpulse.out_rise_mv
+     - 100 mV
+     - all, -40 to 125 C
+     - Another output of the dead block must not disturb its own bus bit. This row catches a missing gate keeper.
+   * - bias_block
+     - wellbias.vdd_leak_na
+     - 100 nA
+     - all, -40 to 125 C
+     - ipso_wellbias_1 must isolate VBIAS from a dead VDD. A cell without its keeper MK draws 20 to 300 uA here.
+   * - backfeed_typ
+     - backfeed.pin_na
+     - 10 nA
+     - tt, 25 C
+     - A rail between 0 V and VDD must cost the bus little more than a rail at 0 V, so that a block whose supply
+       decays or drifts is not back-powered.
+   * - backfeed
+     - backfeed.pin_na
+     - 2000 nA
+     - all, -40 to 125 C
+     - The same, with the room of pd_leak_max.
+   * - float_hold
+     - floathold.float_hold_mv
+     - 100 mV
+     - all, -40 to 125 C
+     - A floating rail that starts at 0 V must stay near 0 V with the bus held high, however long it is left.
+   * - float_removal
+     - floatremoval.removal_mv
+     - 100 mV
+     - all, -40 to 125 C
+     - A rail whose supply is removed must fall as it would with the bus low, so the bus must not hold it up.
+
+The backfeed rows limit the pin current, not the current into the rail, because the K generator of the driver can
+draw current from the bus to VSS at mid-rail that never reaches the rail but still loads the live driver.
+
+Benches
+-------
+
+Every bench is a plain ngspice deck in benches/. signoff supplies the models of the corner, the temperature,
+``vdd`` and the extracted cells, including the kit's sg13g2_ebufn_2 and sg13g2_inv_1. The decks that sweep write
+their curves with ``wrdata``, and ``benchpost`` (crates/benchpost), run by signoff after the deck, picks the
+figures from them. It exits with an error, and so prints no figure, when a file is missing or garbled, a sweep has
+no crossing or a transient has not settled.
+
+The bus is driven at 1.2 V in the locked benches. At ff the live block that drives the bus runs at 1.32 V, so the
+powerdown ramp, the wellbias bias and the floatpulse pulses go to 1.2 V or to the corner's VDD, whichever is
+higher. At tt and ss that is exactly 1.2 V.
+
+powerdown
+    VDD is held at 0 V. ipso_wellbias_1 and every bus cell of the library share one VBIAS, with A and TE_B at 0 V.
+    Each bus pin is ramped in turn from 0 V in 10 mV steps (a DC sweep) while the others stay at 0 V.
+    ``pin_leak_na`` is the greatest pin current over every ramp, and a comment line names the cell and the pin
+    voltage where it occurs. sg13g2_ebufn_2 on the same dead rail gets the same ramp and prints
+    ``kit_pin_leak_na``.
+
+wellbias
+    VDD is held at 0 V and VBIAS is forced to 1.2 V. ``vdd_leak_na`` is the current from VBIAS into VDD at the
+    operating point. This bench also stands in for the logic and arcs checks of ipso_wellbias_1, which has no
+    signal pin.
+
+floatpulse
+    The dead block is an open rail that starts at 0 V (``.ic``) with 10 pF and 1,000 sg13g2_inv_1 (inputs at VSS)
+    on it. Two ipso_ebufn_fs_4 and one ipso_wellbias_1 sit on the rail. Each driver takes A from an inverter on
+    the rail whose input is at VSS and TE_B from one whose input is at the rail, so a dead core drives A high and
+    TE_B low as far as the rail allows. This is the case in which only the gate keeper MPK protects the driver. The
+    first bus bit gets five pulses (20 ns edges, 1 us high, 1 us low), and the second is held by 100 kOhm to VSS.
+    ``vdd_rise_mv`` is the highest rail voltage and ``out_rise_mv`` the largest rise of the second bit over the
+    12 us run. The same block built with sg13g2_ebufn_2 prints ``kit_vdd_rise_mv`` and ``kit_out_rise_mv``.
+
+floathold
+    The floatpulse block with the first bit held at VDD. The rail is first swept from 0 V to VDD in 1 mV steps, and
+    the net current into it (from the cells, less what the rail model draws) is recorded. The rail's first stable
+    operating point above 0 V is the first point where that current falls through zero. A transient from 0 V with
+    the rail open then confirms it. Its first run lasts C V / I(0), the rail's time scale as the sweep sees it, and
+    each further run is four times longer, until the rail moves less than 1 mV over the last three quarters of a
+    run (at most twelve runs). ``float_hold_mv`` is the crossing, and ``float_hold_tran_mv`` the end of the
+    transient. If they lie more than 10 mV apart, the run prints neither. The sweep steps by 1 mV because a node of
+    the bias cell (GB) flips partway up the sweep, and a coarser step jumped over a crossing next to it at ff,
+    -40 C.
+
+backfeed
+    One bus pin is held at VDD while the dead rail is swept in 10 mV steps, for every bus cell in turn, with
+    ipso_wellbias_1 on the same rail, in two control states. In the held state TE_B is held at VDD by an always-on
+    source and A is at 0 V, and the rail runs from 0 V to VDD. In the dead-core state TE_B and A are tied to the
+    rail, and the rail runs from 0 V to 0.4 V, because above about Z less a PMOS threshold such a core is an
+    enabled driver on a low supply, which only the rule of use can prevent. For each state the bench prints the
+    greatest pin current (``pin_held_na``, ``pin_dead_na``) and the greatest current into the rail
+    (``rail_held_na``, ``rail_dead_na``), each with the rail voltage where it occurs on a comment line, and
+    ``pin_na``, the greater of the two pin currents. sg13g2_ebufn_2 gets the same sweeps (``kit_`` figures). The
+    curves of the library's cells go to backfeed.csv in the run folder, and ``make curves`` gathers the runs of the
+    last signoff run into reports/backfeed.csv and draws the figure below.
+
+floatremoval
+    Two copies of the floatpulse block start with the rail at VDD and open (``.ic``), which is a supply removed at
+    time 0, with TE_B of both drivers held at VDD by an always-on source and A from the rail. In one copy the first
+    bit is held at VDD, in the other at 0 V. Both run until each rail moves less than 1 mV over the last three
+    quarters of a run, with the run lengthened fourfold from 100 us up to twelve times. ``rail_high_mv`` and
+    ``rail_low_mv`` are the settled rails, and ``removal_mv`` their difference.
+
+The figures that signoff does not judge against a second simulation of its own are compared in
+crates/benchpost/tests/second_simulation.rs, at tt and 25 C on the schematics. The powerdown figure agrees with an
+operating point of the same circuit with the pin at 1.2 V, the backfeed dead-core sweep at a rail of 0 V agrees with
+the powerdown ramp at 1.2 V, and the floathold crossing agrees with the end of its transient.
+
+Results
+-------
+
+All figures below are from the signoff run of .ci/run on commit 0000000 (2026-12-20), read from the run folders
+under build/signoff/ipso/spec. Currents are in nA and voltages in mV. The first table holds the locked rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 12 12 12 14 12
+
+   * - Corner
+     - Temp (C)
+     - pin_leak_na
+     - sg13g2_ebufn_2
+     - vdd_leak_na
+     - vdd_rise_mv
+     - sg13g2_ebufn_2
+     - out_rise_mv
+   * - tt
+     - -40
+     - 0.221
+     - 3.53e7
+     - 0.0064
+     - 1.27
+     - 1182
+     - 7.01
+   * - tt
+     - 25
+     - 2.36
+     - 2.93e7
+     - 0.080
+     - 3.13
+     - 1180
+     - 8.78
+   * - tt
+     - 125
+     - 45.0
+     - 3.20e7
+     - 4.92
+     - 5.31
+     - 1176
+     - 11.0
+   * - ss
+     - -40
+     - 0.0078
+     - 3.52e7
+     - 0.0016
+     - 0.93
+     - 1179
+     - 6.41
+   * - ss
+     - 25
+     - 0.070
+     - 2.92e7
+     - 0.0068
+     - 1.19
+     - 1177
+     - 9.37
+   * - ss
+     - 125
+     - 4.78
+     - 3.20e7
+     - 0.845
+     - 3.30
+     - 1174
+     - 11.4
+   * - ff
+     - -40
+     - 6.51
+     - 6.00e7
+     - 0.053
+     - 6.28
+     - 1305
+     - 10.1
+   * - ff
+     - 25
+     - 46.9
+     - 4.60e7
+     - 0.802
+     - 20.4
+     - 1304
+     - 11.2
+   * - ff
+     - 125
+     - 388
+     - 4.39e7
+     - 27.4
+     - 12.7
+     - 1296
+     - 12.4
+
+Every locked row is met at every point. The pin of sg13g2_ebufn_2 draws 29 to 60 mA in the same bench, and the
+same dead block built with it is back-powered to within 15 to 26 mV of the pulse level.
+
+The second table holds the project's rows. The pin current of each back-feed state is given with the rail voltage
+where it peaks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 16 16 14 12 12 14
+
+   * - Corner
+     - Temp (C)
+     - pin_held_na
+     - pin_dead_na
+     - sg13g2_ebufn_2
+     - float_hold_mv
+     - rail_high_mv
+     - removal_mv
+   * - tt
+     - -40
+     - 19300 at 670
+     - 156 at 280
+     - 3.53e7
+     - 243
+     - 971
+     - 970
+   * - tt
+     - 25
+     - 26500 at 670
+     - 1320 at 290
+     - 2.93e7
+     - 28.8
+     - 1003
+     - 1003
+   * - tt
+     - 125
+     - 41700 at 680
+     - 15700 at 350
+     - 3.20e7
+     - 6.93
+     - 968
+     - 968
+   * - ss
+     - -40
+     - 2550 at 600
+     - 3.48 at 400
+     - 1.08e7
+     - 50.4
+     - 820
+     - 817
+   * - ss
+     - 25
+     - 5260 at 600
+     - 64.8 at 270
+     - 1.26e7
+     - 11.7
+     - 878
+     - 878
+   * - ss
+     - 125
+     - 12700 at 610
+     - 3030 at 320
+     - 2.03e7
+     - 6.11
+     - 868
+     - 868
+   * - ff
+     - -40
+     - 61800 at 740
+     - 3750 at 300
+     - 6.00e7
+     - 285
+     - 1112
+     - 1112
+   * - ff
+     - 25
+     - 73400 at 740
+     - 11300 at 330
+     - 4.60e7
+     - 267
+     - 1127
+     - 1127
+   * - ff
+     - 125
+     - 97100 at 740
+     - 49700 at 390
+     - 4.39e7
+     - 13.9
+     - 1074
+     - 1074
+
+The sg13g2_ebufn_2 column is the greater of its two states, which differ by less than 1%; its current is flat over
+the whole sweep. None of the project's rows is met yet, and all four stand in signoff/pending with these values.
+
+- backfeed and backfeed_typ fail everywhere. In the held state the pin draws 2.6 to 97 uA at a rail of 0.60 to
+  0.74 V, the window that the architecture gives for the concept at 0.7 V (MP and the keeper path while K has not
+  flipped). In the dead-core state the peak lies at 0.27 to 0.40 V, where the architecture puts the Z junction
+  and MB. The branch currents of our driver have not been probed, so which path carries the current is not
+  shown here. At ss, -40 C the dead-core peak sits at the end of the 0.4 V sweep.
+- float_hold fails at tt -40 C, ff -40 C and ff 25 C, the three points at which the concept failed. At ff -40 C
+  the rail holds at 285 mV. A sweep of the ff -40 C deck from 0.25 to 0.32 V in 1 mV steps, with GB probed,
+  showed GB falling from 0.46 V to 3 mV between 0.286 and 0.289 V, just above the hold point.
+- float_removal fails everywhere. The rail with the bus high settles at 0.82 to 1.13 V, and with the bus low at
+  3 mV or less, so the floating rail is bistable as the architecture says.
+
+.. figure:: backfeed.svg
+
+   Current from the bus pin (solid) and into the rail (dashed) of ipso_ebufn_fs_4 against the rail voltage, at tt
+   25 C and ff 125 C, with TE_B held high (left) and with TE_B and A at the rail (right). Drawn by ``make curves``
+   from reports/backfeed.csv.
