@@ -141,12 +141,14 @@ floatremoval
 The figures that signoff does not judge against a second simulation of its own are compared in
 crates/benchpost/tests/second_simulation.rs, at tt and 25 C on the schematics. The powerdown figure agrees with an
 operating point of the same circuit with the pin at 1.2 V, the backfeed dead-core sweep at a rail of 0 V agrees with
-the powerdown ramp at 1.2 V, and the floathold crossing agrees with the end of its transient.
+the powerdown ramp at 1.2 V, the floathold crossing agrees with the end of its transient, and the floatremoval rail
+with the bus high settles within 2 mV of a stable zero of the net current of the same block with its rail swept. The
+floatpulse and wellbias figures are ngspice measures of the bench itself and have no second simulation.
 
 Results
 -------
 
-All figures below are from the signoff run of .ci/run on commit 0000000 (2026-12-20), read from the run folders
+All figures below are from the signoff run of .ci/run on a clean clone of commit acb6268 (2026-12-20), read from the run folders
 under build/signoff/ipso/spec. Currents are in nA and voltages in mV. The first table holds the locked rows.
 
 .. list-table::

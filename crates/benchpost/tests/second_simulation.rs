@@ -1,6 +1,6 @@
 //! The bench figures against simulations of their own, on the schematics at tt, 25 C.
 
-use benchpost::float::floathold;
+use benchpost::float::{floathold, settled_rail};
 use benchpost::powerdown::powerdown;
 use benchpost::table::Table;
 use charz::run::{run_one, Job};
@@ -45,6 +45,18 @@ fn run_bench(work: &Path, bench: &str) -> PathBuf {
     folder
 }
 
+/// A deck of tests/cases/benchpost/second on our schematics, run in its own folder.
+fn run_case(work: &Path, case: &str) -> (PathBuf, String) {
+    let folder = work.join(case);
+    let cells = netlist(&folder);
+    let deck = std::fs::read_to_string(repo().join(format!("tests/cases/benchpost/second/{case}.sp")))
+        .unwrap()
+        .replace("MODELS", &models())
+        .replace("NETLIST", &cells.display().to_string());
+    let log = run_one(&Job { folder: folder.clone(), deck }, &pdk()).unwrap();
+    (folder, log)
+}
+
 fn figure(text: &str, name: &str) -> f64 {
     text.lines()
         .find_map(|l| l.strip_prefix(name)?.trim().strip_prefix('=')?.trim().parse().ok())
@@ -62,13 +74,7 @@ fn powerdown_figure_matches_an_operating_point() {
     let text = powerdown(&bench, "sg13g2_ebufn_2", &["ipso_ebufn_fs_4".to_string()]).unwrap();
     let figure_na = figure(&text, "pin_leak_na");
 
-    let folder = work.join("op");
-    let cells = netlist(&folder);
-    let deck = std::fs::read_to_string(repo().join("tests/cases/benchpost/second/powerdown_op.sp"))
-        .unwrap()
-        .replace("MODELS", &models())
-        .replace("NETLIST", &cells.display().to_string());
-    let log = run_one(&Job { folder, deck }, &pdk()).unwrap();
+    let (_, log) = run_case(&work, "powerdown_op");
     let op_na = figure(&log, "pin_current") * 1e9;
 
     println!("pin_leak_na {figure_na:.4}, operating point at 1.2 V {op_na:.4} nA");
@@ -107,5 +113,27 @@ fn float_hold_sweep_matches_the_end_of_its_transient() {
     println!("float_hold {sweep_mv:.3} mV from the sweep, {tran_mv:.3} mV at the end of the transient");
     assert!(sweep_mv > 0.0);
     assert!((sweep_mv - tran_mv).abs() < 1.0, "{sweep_mv} mV against {tran_mv} mV");
+    std::fs::remove_dir_all(&work).ok();
+}
+
+#[test]
+fn removal_rail_settles_on_a_zero_of_its_swept_current() {
+    let work = work("floatremoval");
+    let bench = run_bench(&work, "floatremoval");
+    let end = settled_rail(&bench.join("removal_high.dat")).unwrap();
+
+    // stable zeros of the net current into the driven rail: positive below, negative above
+    let (sweep, _) = run_case(&work, "removal_sweep");
+    let table = Table::read(&sweep.join("removal_sweep.dat"), "v-sweep", &["inflow"]).unwrap();
+    let (volts, inflow) = (table.column("v-sweep").unwrap(), table.column("inflow").unwrap());
+    let zeros: Vec<f64> = (0..volts.len() - 1)
+        .filter(|&k| inflow[k] < 0.0 && inflow[k + 1] >= 0.0)
+        .map(|k| volts[k] + (volts[k + 1] - volts[k]) * inflow[k] / (inflow[k] - inflow[k + 1]))
+        .collect();
+    let nearest = zeros.iter().copied().min_by(|a, b| (a - end).abs().total_cmp(&(b - end).abs())).expect("no stable zero");
+
+    println!("floatremoval rail with the bus high ends at {:.2} mV, stable zeros of the sweep at {zeros:?} V", end * 1e3);
+    assert!(end > 0.1);
+    assert!((end - nearest).abs() < 2e-3, "{end} V against {nearest} V");
     std::fs::remove_dir_all(&work).ok();
 }
