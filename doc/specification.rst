@@ -112,9 +112,9 @@ floathold
     The floatpulse block with the first bit held at VDD. The rail is first swept from 0 V to VDD in 1 mV steps, and
     the net current into it (from the cells, less what the rail model draws) is recorded. The rail's first stable
     operating point above 0 V is the first point where that current falls through zero. A transient from 0 V with
-    the rail open then confirms it. Its first run lasts C V / I(0), the rail's time scale as the sweep sees it, and
-    each further run is four times longer, until the rail moves less than 1 mV over the last three quarters of a
-    run (at most twelve runs). ``float_hold_mv`` is the crossing, and ``float_hold_tran_mv`` the end of the
+    the rail open then confirms it. Its first run lasts C V / I(0) (at least 100 us), the rail's time scale as the
+    sweep sees it, and each further run is four times longer, until the rail moves less than 1 mV over the last
+    three quarters of a run (at most twelve runs). ``float_hold_mv`` is the crossing, and ``float_hold_tran_mv`` the end of the
     transient. If they lie more than 10 mV apart, the run prints neither. The sweep steps by 1 mV because a node of
     the bias cell (GB) flips partway up the sweep, and a coarser step jumped over a crossing next to it at ff,
     -40 C.
@@ -133,7 +133,7 @@ backfeed
 
 floatremoval
     Two copies of the floatpulse block start with the rail at VDD and open (``.ic``), which is a supply removed at
-    time 0, with TE_B of both drivers held at VDD by an always-on source and A from the rail. In one copy the first
+    time 0, with TE_B of both drivers held at VDD by an always-on source and A from an inverter on the rail. In one copy the first
     bit is held at VDD, in the other at 0 V. Both run until each rail moves less than 1 mV over the last three
     quarters of a run, with the run lengthened fourfold from 100 us up to twelve times. ``rail_high_mv`` and
     ``rail_low_mv`` are the settled rails, and ``removal_mv`` their difference.
