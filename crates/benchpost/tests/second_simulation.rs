@@ -3,7 +3,7 @@
 use benchpost::float::{floathold, settled_rail};
 use benchpost::powerdown::powerdown;
 use benchpost::table::Table;
-use charz::run::{run_one, Job};
+use charz::run::{devices_as_subcircuits, run_one, Job};
 use std::path::{Path, PathBuf};
 
 fn repo() -> PathBuf {
@@ -23,9 +23,7 @@ fn netlist(folder: &Path) -> PathBuf {
     let mut text = String::new();
     for cell in ["ipso_wellbias_1", "ipso_ebufn_fs_4"] {
         let source = std::fs::read_to_string(repo().join(format!("cells/{cell}/{cell}.spice"))).unwrap();
-        for line in source.lines() {
-            text += &if line.starts_with('M') { format!("X{line}\n") } else { format!("{line}\n") };
-        }
+        text += &devices_as_subcircuits(&source);
     }
     text += &format!(".include {}\n", pdk().join("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").display());
     std::fs::create_dir_all(folder).unwrap();

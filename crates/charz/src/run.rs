@@ -64,3 +64,9 @@ pub fn run_all(jobs: Vec<Job>, workers: usize, pdk: &Path) -> Vec<Result<String,
     }
     Arc::try_unwrap(results).unwrap().into_inner().unwrap()
 }
+
+/// A hand-written schematic made runnable: the kit's sg13_lv devices are subcircuits in its ngspice
+/// models, so each M line is called as an X instance.
+pub fn devices_as_subcircuits(schematic: &str) -> String {
+    schematic.lines().map(|l| if l.starts_with('M') { format!("X{l}\n") } else { format!("{l}\n") }).collect()
+}

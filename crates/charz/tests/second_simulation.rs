@@ -3,7 +3,7 @@
 use charz::cell::{ArcKind, Cell};
 use charz::collect::arcs_points;
 use charz::deck::{arcs_deck, Corner};
-use charz::run::{run_one, Job};
+use charz::run::{devices_as_subcircuits, run_one, Job};
 use std::path::{Path, PathBuf};
 
 fn repo() -> PathBuf {
@@ -17,7 +17,7 @@ fn pdk() -> PathBuf {
 /// The hand-written schematic, with each kit transistor called as the subcircuit it is.
 fn schematic_netlist(folder: &Path) -> PathBuf {
     let text = std::fs::read_to_string(repo().join("cells/ipso_ebufn_fs_4/ipso_ebufn_fs_4.spice")).unwrap();
-    let text: String = text.lines().map(|l| if l.starts_with('M') { format!("X{l}\n") } else { format!("{l}\n") }).collect();
+    let text = devices_as_subcircuits(&text);
     std::fs::create_dir_all(folder).unwrap();
     let path = folder.join("ipso_ebufn_fs_4.spice");
     std::fs::write(&path, text).unwrap();
