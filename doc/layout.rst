@@ -121,6 +121,13 @@ by width and then by the wiring estimate, and routed in that order until eight a
 run of the kit's KLayout deck (no density rules), side by side in one GDS, and the narrowest clean one is kept. The
 folding report (reports/folding.md) has one row per combination.
 
+The deck's runner (run_drc.py) exits 1 on violations and also when one of its two KLayout runs fails, and in the
+second case it leaves the main deck's report behind. The search therefore takes a run only when three things agree:
+exit 0 with the passed line or exit 1 with the violations block, no other error or traceback in the log, and the
+merged report of the main and sg13g2_maximal decks as the only report in the run folder, with markers exactly when
+the log says so. Any other run stops cellgen with a message that names the run folder, before any layout or report
+is written.
+
 ipso_wellbias_1
 ---------------
 

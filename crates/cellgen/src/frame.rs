@@ -9,6 +9,9 @@ use crate::profile::Profile;
 pub const ROWS: Coord = 2;
 /// Half width of the Metal1 rails, as in the kit.
 pub const RAIL_HALF: Coord = 220;
+/// Signal pin track pitch in y and Metal2 pitch in x.
+pub const Y_PITCH: Coord = 420;
+pub const X_PITCH: Coord = 480;
 
 pub struct Frame<'a> {
     pub profile: &'a Profile,

@@ -5,7 +5,7 @@ use std::collections::BTreeMap;
 use layout::{sg13g2, Cell, Coord, Layer, Rect};
 
 use crate::device::{Shape, NTAP};
-use crate::frame::Frame;
+use crate::frame::{Frame, X_PITCH, Y_PITCH};
 use crate::place::{self, Placement, VBIAS_X};
 use crate::profile::Profile;
 use crate::route;
@@ -242,9 +242,9 @@ fn signal_pin(net: &str, shapes: &[Shape], width: Coord, height: Coord) -> Resul
             })
     };
     let mut best: Option<(Coord, Rect)> = None;
-    for j in 1..height / crate::lefout::Y_PITCH {
-        for i in 1..=width / crate::lefout::X_PITCH {
-            let (x, y) = (i * crate::lefout::X_PITCH, j * crate::lefout::Y_PITCH);
+    for j in 1..height / Y_PITCH {
+        for i in 1..=width / X_PITCH {
+            let (x, y) = (i * X_PITCH, j * Y_PITCH);
             let pin = pad.translate(x, y);
             if pin.x0 < margin || pin.x1 > width - margin {
                 continue;

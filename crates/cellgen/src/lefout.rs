@@ -8,14 +8,12 @@ use lef21::{
     LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefSite, LefSiteClass, LefSymmetry,
 };
 
+use crate::frame::{X_PITCH, Y_PITCH};
 use crate::generate::Candidate;
 use crate::place::VBIAS_X;
 use crate::topology::Direction;
 
 pub const SITE: &str = "ipso_dbl";
-/// Signal pin track pitch in y and Metal2 pitch in x.
-pub const Y_PITCH: Coord = 420;
-pub const X_PITCH: Coord = 480;
 
 fn um(v: Coord) -> LefDecimal {
     LefDecimal::new(v, 3).normalize()

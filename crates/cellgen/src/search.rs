@@ -151,13 +151,26 @@ pub fn drc_script(pdk_root: &Path) -> PathBuf {
 
 /// Runs the kit's KLayout deck once, without density rules, and reads every marker.
 pub fn run_drc(pdk_root: &Path, gds: &Path, top: &str, run_dir: &Path) -> Result<Vec<Marker>, String> {
+    run_drc_script(&drc_script(pdk_root), gds, top, run_dir)
+}
+
+// Verdict lines of run_drc.py. It exits 1 on violations as well as on a crash, so the exit code
+// alone cannot tell a dirty layout from a run that never finished.
+const PASSED: &str = "KLayout DRC Check Passed";
+const VIOLATIONS: &str = "KLayout DRC Check Failed: Violations were detected";
+const RULES_LINE: &str = "Violated rules are";
+const ERROR_LEVEL: &str = "| ERROR   |";
+
+/// Runs `script` as the kit's run_drc.py and reads the merged report of the main and the
+/// sg13g2_maximal decks. A run whose exit, log and report do not tell one complete story fails.
+pub fn run_drc_script(script: &Path, gds: &Path, top: &str, run_dir: &Path) -> Result<Vec<Marker>, String> {
     let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
     if run_dir.exists() {
         std::fs::remove_dir_all(run_dir).map_err(|e| format!("{}: {e}", run_dir.display()))?;
     }
     std::fs::create_dir_all(run_dir).map_err(|e| format!("{}: {e}", run_dir.display()))?;
     let output = Command::new(&python)
-        .arg(drc_script(pdk_root))
+        .arg(script)
         .arg(format!("--path={}", gds.display()))
         .arg(format!("--topcell={top}"))
         .arg(format!("--run_dir={}", run_dir.display()))
@@ -165,26 +178,65 @@ pub fn run_drc(pdk_root: &Path, gds: &Path, top: &str, run_dir: &Path) -> Result
         .arg("--mp=1")
         .output()
         .map_err(|e| format!("cannot start {python}: {e}"))?;
-    std::fs::write(run_dir.join("run_drc.out"), [output.stdout.as_slice(), output.stderr.as_slice()].concat())
-        .map_err(|e| format!("{}: {e}", run_dir.display()))?;
+    let log = [output.stdout.as_slice(), output.stderr.as_slice()].concat();
+    std::fs::write(run_dir.join("run_drc.out"), &log).map_err(|e| format!("{}: {e}", run_dir.display()))?;
+    let failed = |why: String| format!("kit DRC in {}: {why}; see run_drc.out there", run_dir.display());
+
+    let stem = gds.file_stem().and_then(|s| s.to_str()).ok_or_else(|| failed("no GDS file name".into()))?;
+    let full = run_dir.join(format!("{stem}_{top}_full.lyrdb"));
     let mut reports: Vec<PathBuf> = std::fs::read_dir(run_dir)
-        .map_err(|e| format!("{}: {e}", run_dir.display()))?
+        .map_err(|e| failed(e.to_string()))?
         .filter_map(|e| e.ok().map(|e| e.path()))
         .filter(|p| p.extension().is_some_and(|x| x == "lyrdb"))
         .collect();
     reports.sort();
-    if reports.is_empty() {
-        return Err(format!(
-            "kit DRC wrote no report (exit {:?}); see {}",
-            output.status.code(),
-            run_dir.join("run_drc.out").display()
-        ));
-    }
-    let mut markers = Vec::new();
-    for report in reports {
-        markers.extend(read_markers(&report)?);
+    let violations = judge_run(output.status.code(), &String::from_utf8_lossy(&log), &reports, &full).map_err(failed)?;
+    let markers = read_markers(&full).map_err(failed)?;
+    if markers.is_empty() == violations {
+        return Err(failed(format!(
+            "the log {} violations but the merged report holds {} markers",
+            if violations { "reports" } else { "reports no" },
+            markers.len()
+        )));
     }
     Ok(markers)
+}
+
+/// Whether a finished run reported violations. The run must exit 0 with the passed line or 1 with
+/// the violations block, log no other error, and leave the merged report `full` as its only report.
+pub fn judge_run(exit: Option<i32>, log: &str, reports: &[PathBuf], full: &Path) -> Result<bool, String> {
+    if log.contains("Traceback") {
+        return Err("the script raised an exception".into());
+    }
+    let stray: Vec<&str> = log
+        .lines()
+        .filter_map(|l| l.split_once(ERROR_LEVEL).map(|(_, message)| message.trim()))
+        .filter(|m| !(m.chars().all(|c| c == '=') || m.contains(VIOLATIONS) || m.starts_with(RULES_LINE)))
+        .collect();
+    if let Some(first) = stray.first() {
+        return Err(format!("the log holds an error: {first}"));
+    }
+    let passed = log.lines().filter(|l| l.contains(PASSED)).count();
+    let dirty = log.lines().filter(|l| l.contains(VIOLATIONS)).count();
+    let violations = match (exit, passed, dirty) {
+        (Some(0), 1, 0) => false,
+        (Some(1), 0, 1) => true,
+        (code, _, _) => {
+            return Err(format!(
+                "exit {code:?} with {passed} passed and {dirty} violation verdicts in the log, not one verdict that matches the exit"
+            ))
+        }
+    };
+    if reports != [full.to_path_buf()] {
+        let names: Vec<String> =
+            reports.iter().map(|p| p.file_name().unwrap_or_default().to_string_lossy().into_owned()).collect();
+        return Err(format!(
+            "expected only the merged report {}, found [{}]",
+            full.file_name().unwrap_or_default().to_string_lossy(),
+            names.join(", ")
+        ));
+    }
+    Ok(violations)
 }
 
 #[cfg(test)]
@@ -248,5 +300,60 @@ mod tests {
     #[test]
     fn clean_report_has_no_markers() {
         assert!(read_markers(&case("clean.lyrdb")).unwrap().is_empty());
+    }
+
+    // stand-ins for run_drc.py in tests/cases/folding/drc, run on an empty GDS path
+    fn stand_in(script: &str) -> Result<Vec<Marker>, String> {
+        let run_dir = std::env::temp_dir().join(format!("cellgen_drc_{script}_{}", std::process::id()));
+        let result = run_drc_script(&case("drc").join(format!("{script}.py")), Path::new("/nonexistent/cand.gds"), "cand_search", &run_dir);
+        if let Err(message) = &result {
+            assert!(message.contains(&run_dir.display().to_string()), "{message}");
+        }
+        std::fs::remove_dir_all(&run_dir).ok();
+        result
+    }
+
+    #[test]
+    fn complete_runs_are_read() {
+        assert!(stand_in("clean").unwrap().is_empty());
+        assert_eq!(stand_in("violations").unwrap().len(), 3);
+    }
+
+    #[test]
+    fn crashed_second_deck_fails_the_search() {
+        let message = stand_in("partial_crash").unwrap_err();
+        assert!(message.contains("exception"), "{message}");
+    }
+
+    #[test]
+    fn clean_exit_without_the_merged_report_fails() {
+        let message = stand_in("no_full_report").unwrap_err();
+        assert!(message.contains("cand_cand_search_full.lyrdb"), "{message}");
+    }
+
+    #[test]
+    fn logged_error_or_mismatched_verdict_fails() {
+        assert!(stand_in("merge_skipped").unwrap_err().contains("Error parsing"));
+        assert!(stand_in("passed_with_markers").unwrap_err().contains("markers"));
+        assert!(stand_in("exit_two").unwrap_err().contains("exit Some(2)"));
+    }
+
+    #[test]
+    fn verdict_must_match_the_exit() {
+        let full = PathBuf::from("x_full.lyrdb");
+        let reports = [full.clone()];
+        let passed = "a | INFO    | --- KLayout DRC Check Passed: No DRC violations ---\n";
+        let dirty = "a | ERROR   | ====\na | ERROR   | KLayout DRC Check Failed: Violations were detected in the layout.\n\
+                     a | ERROR   | Violated rules are : {'M1.b'}\n";
+        assert_eq!(judge_run(Some(0), passed, &reports, &full), Ok(false));
+        assert_eq!(judge_run(Some(1), dirty, &reports, &full), Ok(true));
+        assert!(judge_run(Some(1), passed, &reports, &full).is_err());
+        assert!(judge_run(Some(0), dirty, &reports, &full).is_err());
+        assert!(judge_run(None, passed, &reports, &full).is_err());
+        assert!(judge_run(Some(0), "", &reports, &full).is_err());
+        assert!(judge_run(Some(0), &format!("{passed}{passed}"), &reports, &full).is_err());
+        let extra = [PathBuf::from("x_main.lyrdb"), full.clone()];
+        assert!(judge_run(Some(0), passed, &extra, &full).is_err());
+        assert!(judge_run(Some(0), passed, &[], &full).is_err());
     }
 }

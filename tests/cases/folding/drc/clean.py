@@ -1,0 +1,3 @@
+import standin
+
+standin.run("clean.lyrdb", "full", "passed")

@@ -1,0 +1,3 @@
+import standin
+
+standin.run("narrow_dirty.lyrdb", "full", "violations")
