@@ -125,8 +125,8 @@ The deck's runner (run_drc.py) exits 1 on violations and also when one of its tw
 second case it leaves the main deck's report behind. The search therefore takes a run only when three things agree:
 exit 0 with the passed line or exit 1 with the violations block, no other error or traceback in the log, and the
 merged report of the main and sg13g2_maximal decks as the only report in the run folder, with markers exactly when
-the log says so. Any other run stops cellgen with a message that names the run folder, before any layout or report
-is written.
+the log says so. Any other run stops cellgen with a message that names the run folder, before the cell's layout or the
+folding report is written.
 
 ipso_wellbias_1
 ---------------
