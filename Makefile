@@ -9,8 +9,10 @@ BIN := target/release
 JOBS ?= $(shell nproc)
 SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 TYPICAL := build/lib/ipso_rail_tt_1p20V_25C.lib
+LAYOUT := build/layout.stamp
+EXTRACTED := build/extracted.stamp
 
-.PHONY: all views layout characterise update test signoff curves clean
+.PHONY: all views layout extract characterise update test signoff curves clean
 
 all: views signoff
 
@@ -22,15 +24,23 @@ views:
 	$(MAKE) characterise
 
 # site LEF, then layout, folding search, GDS, LEF, the folding report and the area report
-layout: $(BIN)/cellgen
+$(LAYOUT): $(BIN)/cellgen $(wildcard cells/*/topology.toml)
 	$(BIN)/cellgen site
 	$(BIN)/cellgen --jobs $(JOBS) build $(CELLS)
 	$(BIN)/cellgen area $(CELLS)
+	touch $@
+
+$(EXTRACTED): $(LAYOUT) $(wildcard cells/*/*.spice) signoff/ipso.toml
+	signoff extract signoff/ipso.toml
+	touch $@
+
+layout: $(LAYOUT)
+
+extract: $(EXTRACTED)
 
 # Liberty at every corner of signoff/ipso.limits.toml, from the extracted netlists of the last
 # layout, then the Verilog models from the typical Liberty
-characterise: $(BIN)/charz $(BIN)/views
-	signoff extract signoff/ipso.toml
+characterise: $(EXTRACTED) $(BIN)/charz $(BIN)/views
 	$(BIN)/charz --jobs $(JOBS) $(CELLS)
 	$(BIN)/views --liberty $(TYPICAL) --out build/verilog $(CELLS)
 
@@ -41,7 +51,8 @@ update:
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-test:
+# the Z capacitance test reads the extracted driver
+test: $(EXTRACTED)
 	cargo test --release --locked --workspace
 
 # the power-down benches read their figures through benchpost

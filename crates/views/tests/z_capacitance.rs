@@ -13,18 +13,17 @@ const EPS0: f64 = 8.8541878176e-12;
 const EPSR_SI: f64 = 11.8;
 const Q_E: f64 = 1.6021918e-19;
 
+/// Net voltages with the driver off, and the extraction whose Z devices and wiring they bias.
 #[derive(Deserialize)]
 struct Node {
     cell: String,
     pin: String,
-    device: Vec<Device>,
-    wire: Vec<Wire>,
+    netlist: String,
+    volts: HashMap<String, f64>,
 }
 
-#[derive(Deserialize)]
 struct Device {
     instance: String,
-    schematic: String,
     kind: Kind,
     w: f64,
     l: f64,
@@ -38,8 +37,7 @@ struct Device {
     bulk_volts: f64,
 }
 
-#[derive(Deserialize, Clone, Copy, PartialEq)]
-#[serde(rename_all = "lowercase")]
+#[derive(Clone, Copy, PartialEq)]
 enum Kind {
     Nmos,
     Pmos,
@@ -56,7 +54,6 @@ impl Kind {
     }
 }
 
-#[derive(Deserialize)]
 struct Wire {
     name: String,
     net: String,
@@ -358,6 +355,88 @@ fn card_for(raw: &HashMap<String, String>, corner: &HashMap<String, f64>, device
     }
 }
 
+// extracted netlist
+
+/// A SPICE value such as 0.272p, 95.5f or 1.02023e-15.
+fn spice_value(text: &str) -> Result<f64, String> {
+    let (digits, scale) = match text.char_indices().last() {
+        Some((k, 'f')) => (&text[..k], 1e-15),
+        Some((k, 'p')) => (&text[..k], 1e-12),
+        Some((k, 'n')) => (&text[..k], 1e-9),
+        Some((k, 'u')) => (&text[..k], 1e-6),
+        Some((k, 'm')) => (&text[..k], 1e-3),
+        _ => (text, 1.0),
+    };
+    digits.parse::<f64>().map(|v| v * scale).map_err(|_| format!("'{text}' is not a SPICE value"))
+}
+
+/// The devices with a source or drain on `pin` and the wiring capacitors to it, from the
+/// flat netlist that `signoff extract` writes.
+fn z_node(text: &str, node: &Node) -> Result<(Vec<Device>, Vec<Wire>), String> {
+    let volts = |net: &str| node.volts.get(net).copied().ok_or_else(|| format!("no voltage for net {net}"));
+    let (mut devices, mut wires) = (Vec::new(), Vec::new());
+    let mut inside = false;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            [".subckt", name, ..] => inside = *name == node.cell,
+            _ if !inside => {}
+            [] => {}
+            [first, ..] if first.starts_with('*') => {}
+            [".ends", ..] => return Ok((devices, wires)),
+            [instance, d, g, s, b, model, params @ ..] if instance.starts_with('X') => {
+                if *d != node.pin && *s != node.pin {
+                    continue;
+                }
+                let kind = match *model {
+                    "sg13_lv_nmos" => Kind::Nmos,
+                    "sg13_lv_pmos" => Kind::Pmos,
+                    other => return Err(format!("{instance}: no hand figure for model {other}")),
+                };
+                let mut values = HashMap::new();
+                for param in params {
+                    let (key, value) = param.split_once('=').ok_or_else(|| format!("{instance}: bad parameter {param}"))?;
+                    values.insert(key, spice_value(value).map_err(|e| format!("{instance}: {e}"))?);
+                }
+                let get = |key: &str| values.get(key).copied().ok_or_else(|| format!("{instance}: no {key}"));
+                // Magic may put the pin on either terminal
+                let (area, perimeter) = if *d == node.pin { ("ad", "pd") } else { ("as", "ps") };
+                devices.push(Device {
+                    instance: instance.to_string(),
+                    kind,
+                    w: get("w")?,
+                    l: get("l")?,
+                    ng: 1,
+                    ad: get(area)?,
+                    pd: get(perimeter)?,
+                    pre_layout: get("pre_layout")? as u32,
+                    gate: g.to_string(),
+                    gate_volts: volts(g)?,
+                    bulk: b.to_string(),
+                    bulk_volts: volts(b)?,
+                });
+            }
+            [name, a, b, value] if name.starts_with('C') => {
+                let net = if *a == node.pin {
+                    b
+                } else if *b == node.pin {
+                    a
+                } else {
+                    continue;
+                };
+                wires.push(Wire { name: name.to_string(), net: net.to_string(), c: spice_value(value)? });
+            }
+            [name, a, b, _] if name.starts_with('R') => {
+                if *a == node.pin || *b == node.pin {
+                    return Err(format!("{name}: no hand figure for a resistor on {}", node.pin));
+                }
+            }
+            _ => return Err(format!("unread line '{line}'")),
+        }
+    }
+    Err(format!("no complete .subckt {}", node.cell))
+}
+
 // hand calculation
 
 /// Depletion charge of a junction at reverse bias `reverse`, from zero bias.
@@ -439,6 +518,9 @@ fn hand_figure() -> f64 {
     let node: Node = toml::from_str(&read(&repo().join("tests/cases/charz/z_node.toml")))
         .unwrap_or_else(|e| panic!("z_node.toml: {e}"));
     assert_eq!((node.cell.as_str(), node.pin.as_str()), (CELL, PIN));
+    let netlist = repo().join(&node.netlist);
+    let (devices, wires) = z_node(&read(&netlist), &node).unwrap_or_else(|e| panic!("{}: {e}", netlist.display()));
+    assert!(!devices.is_empty(), "{}: no device on {PIN}", netlist.display());
 
     let corner = corner_params(&read(&models().join("cornerMOSlv.lib")), CORNER);
     let parm = read(&models().join("sg13g2_moslv_parm.lib"));
@@ -452,7 +534,7 @@ fn hand_figure() -> f64 {
         "device", "gate", "bulk", "junction", "overlap", "fringe", "total"
     );
     let mut total = 0.0;
-    for device in &node.device {
+    for device in &devices {
         let raw = if device.kind == Kind::Nmos {
             &nmos
         } else {
@@ -464,7 +546,7 @@ fn hand_figure() -> f64 {
         let kind = if device.kind == Kind::Nmos { "n" } else { "p" };
         println!(
             "  {:<11}  {:<5} {:<5} {:>8} {:>8} {:>8} {:>8}",
-            format!("{:<4} {:<4} {kind}", device.instance, device.schematic),
+            format!("{:<9} {kind}", device.instance),
             device.gate,
             device.bulk,
             fmt(share.junction),
@@ -473,7 +555,7 @@ fn hand_figure() -> f64 {
             fmt(sum),
         );
     }
-    for wire in &node.wire {
+    for wire in &wires {
         total += wire.c * SWING;
         println!(
             "  {:<5} to {:<42} {:>8}",
@@ -525,4 +607,38 @@ fn missing_cell_pin_or_capacitance_fails() {
     assert!(pin_capacitance(&case, "case_ebufn", "Y").is_err());
     assert!(pin_capacitance(&case, "case_logic", "A").is_err());
     assert!(pin_capacitance(&repo().join("tests/cases/views/absent.lib"), CELL, PIN).is_err());
+}
+
+#[test]
+fn z_node_reads_the_pin_side_of_each_device() {
+    let node: Node = toml::from_str(&read(&repo().join("tests/cases/charz/z_node.toml"))).unwrap();
+    let case = |name: &str| z_node(&read(&repo().join(format!("tests/cases/views/z_node/{name}.spice"))), &node);
+    let (devices, wires) = case("good").unwrap();
+    let names: Vec<&str> = devices.iter().map(|d| d.instance.as_str()).collect();
+    assert_eq!(names, ["X0", "X1"]);
+    // Z is X0's source and X1's drain
+    assert!((devices[0].ad - 0.544e-12).abs() < 1e-18 && (devices[0].pd - 3.88e-6).abs() < 1e-12);
+    assert!((devices[1].ad - 0.2145e-12).abs() < 1e-18 && (devices[1].pd - 1.61e-6).abs() < 1e-12);
+    assert_eq!((devices[1].gate_volts, devices[1].bulk_volts, devices[1].kind == Kind::Pmos), (1.2, 1.2, true));
+    assert_eq!(wires.len(), 1);
+    assert_eq!((wires[0].net.as_str(), wires[0].c), ("VDD", 8.3423e-16));
+}
+
+#[test]
+fn z_node_refuses_what_it_cannot_count() {
+    let node: Node = toml::from_str(&read(&repo().join("tests/cases/charz/z_node.toml"))).unwrap();
+    for (name, says) in [
+        ("unknown_net", "no voltage for net q"),
+        ("no_ends", "no complete .subckt"),
+        ("continuation", "unread line"),
+        ("resistor", "resistor on Z"),
+        ("thick_oxide", "sg13_hv_pmos"),
+        ("garbled", "not a SPICE value"),
+    ] {
+        let text = read(&repo().join(format!("tests/cases/views/z_node/{name}.spice")));
+        match z_node(&text, &node) {
+            Ok(_) => panic!("{name}: accepted"),
+            Err(message) => assert!(message.contains(says), "{name}: {message}"),
+        }
+    }
 }

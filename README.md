@@ -49,10 +49,10 @@ The tools come with the machine image: Rust, KLayout with its Python module ($PY
 | Job | Command |
 |---|---|
 | main job: every view, then sign-off | `make all` |
-| tests | `make test` |
+| tests, after the layout and its extraction | `make test` |
 | built LEF, Liberty and Verilog into lef/, lib/ and verilog/ | `make update` |
 | back-feed curves of the last signoff run into reports/ and doc/ | `make curves` |
 
 `make all` ends with `signoff run signoff/ipso.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which still blocks a release.
 
-CI runs .ci/run, which checks the tools, runs `make test`, rebuilds the layout and compares the reports with the committed ones, characterises, runs `signoff run`, whose rebuilt check holds the committed LEF, Liberty and Verilog to the ones just built, compares the back-feed curves and their figure with the committed ones, and prints signoff/pending.
+CI runs .ci/run, which checks the tools, rebuilds the layout and compares the reports with the committed ones, runs `make test`, characterises, runs `signoff run`, whose rebuilt check holds the committed LEF, Liberty and Verilog to the ones just built, compares the back-feed curves and their figure with the committed ones, and prints signoff/pending.
