@@ -124,17 +124,13 @@ pub fn table(cells: &[Runs]) -> String {
 
 /// Reads every file, writes backfeed.csv in `dir` and returns the figure lines; any broken file voids them all.
 pub fn backfeed(dir: &Path, kit: &str, cells: &[String]) -> Result<String, String> {
-    crate::distinct(kit, cells)?;
-    if let Some(bad) = cells.iter().chain([&kit.to_string()]).find(|n| n.contains(',')) {
-        return Err(format!("cell name {bad} holds a comma"));
-    }
-
     // A table left by an earlier run goes first, so that a failed run leaves none for collect to take.
     let path = dir.join("backfeed.csv");
     match std::fs::remove_file(&path) {
         Err(e) if e.kind() != std::io::ErrorKind::NotFound => return Err(format!("{}: {e}", path.display())),
         _ => {}
     }
+    crate::check_cells(kit, cells)?;
 
     let mut runs = Vec::new();
     for cell in cells {

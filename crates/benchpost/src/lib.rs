@@ -9,10 +9,14 @@ pub mod plot;
 pub mod powerdown;
 pub mod table;
 
-/// Refuses a kit or cell named twice, which would count one run as two.
-pub fn distinct(kit: &str, cells: &[String]) -> Result<(), String> {
+/// Refuses a kit or cell named twice, which would count one run as two, and a name with a comma,
+/// which would split a row of backfeed.csv.
+pub fn check_cells(kit: &str, cells: &[String]) -> Result<(), String> {
     if cells.is_empty() {
         return Err("no cell given".into());
+    }
+    if let Some(bad) = cells.iter().map(String::as_str).chain([kit]).find(|n| n.contains(',')) {
+        return Err(format!("cell name {bad} holds a comma"));
     }
     for (k, cell) in cells.iter().enumerate() {
         if cells[..k].contains(cell) {

@@ -22,7 +22,7 @@ pub fn report(cells: &[(String, Peak)], kit: Peak) -> Result<String, String> {
 
 /// Reads every pd_<name>.dat and returns the figure lines; any broken file voids them all.
 pub fn powerdown(dir: &Path, kit: &str, cells: &[String]) -> Result<String, String> {
-    crate::distinct(kit, cells)?;
+    crate::check_cells(kit, cells)?;
     let mut peaks = Vec::new();
     for cell in cells {
         peaks.push((cell.clone(), leak_peak(dir, cell)?));

@@ -39,12 +39,22 @@ fn benchpost(dir: &Path, args: &[&str]) -> Run {
     Run { ok: out.status.success(), stdout: String::from_utf8(out.stdout).unwrap(), stderr: String::from_utf8(out.stderr).unwrap() }
 }
 
-/// A failed run: non-zero exit, no figure on standard output, and a message naming `file`.
-fn refused(run: &Run, file: &str) {
+/// A failed run: non-zero exit, no figure on standard output, and a message naming `what`.
+fn refused(run: &Run, what: &str) {
     assert!(!run.ok, "accepted: {}", run.stdout);
     assert!(!run.stdout.lines().any(|l| l.contains('=')), "{}", run.stdout);
-    assert!(run.stderr.contains(file), "{}", run.stderr);
+    assert!(run.stderr.contains(what), "{}", run.stderr);
 }
+
+/// Cell lists that both commands must refuse, with the message each gives. Every file named exists,
+/// so only the check of the names can refuse them.
+const BAD_CELLS: [(&[&str], &str); 5] = [
+    (&["--kit", "sg13g2_ebufn_2", "cell_a", "cell_b", "cell_a"], "cell cell_a given twice"),
+    (&["--kit", "sg13g2_ebufn_2", "cell_b", "cell_b"], "cell cell_b given twice"),
+    (&["--kit", "sg13g2_ebufn_2", "cell_a", "sg13g2_ebufn_2"], "sg13g2_ebufn_2 is given as the kit and as a cell"),
+    (&["--kit", "sg13g2_ebufn_2", "cell_a,cell_b"], "cell name cell_a,cell_b holds a comma"),
+    (&["--kit", "sg13g2_ebufn_2,cell_a", "cell_b"], "cell name sg13g2_ebufn_2,cell_a holds a comma"),
+];
 
 #[test]
 fn powerdown_names_the_leakiest_cell_in_either_order() {
@@ -62,6 +72,14 @@ fn powerdown_with_a_missing_file_prints_no_figure() {
     refused(&run, "pd_cell_c.dat");
     let run = benchpost(&case("powerdown"), &["powerdown", "--kit", "sg13g2_ebufn_4", "cell_a", "cell_b"]);
     refused(&run, "pd_sg13g2_ebufn_4.dat");
+}
+
+#[test]
+fn powerdown_refuses_cells_twice_kit_as_cell_and_commas() {
+    for (args, message) in BAD_CELLS {
+        let run = benchpost(&case("powerdown"), &[&["powerdown"], args].concat());
+        refused(&run, message);
+    }
 }
 
 #[test]
@@ -122,6 +140,18 @@ fn backfeed_with_a_missing_file_prints_no_figure_and_leaves_no_table() {
     let run = benchpost(&dir, &["backfeed", "--kit", "sg13g2_ebufn_2", "cell_a", "cell_b"]);
     refused(&run, "bf_dead_cell_b.dat");
     assert!(!dir.join("backfeed.csv").exists());
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn backfeed_refuses_cells_twice_kit_as_cell_and_commas_and_leaves_no_table() {
+    let dir = copy_case("backfeed", "backfeed_names");
+    for (args, message) in BAD_CELLS {
+        std::fs::write(dir.join("backfeed.csv"), "state,cell,rail_v,pin_na,rail_na\nheld,cell_a,0,1,1\n").unwrap();
+        let run = benchpost(&dir, &[&["backfeed"], args].concat());
+        refused(&run, message);
+        assert!(!dir.join("backfeed.csv").exists(), "{args:?}");
+    }
     std::fs::remove_dir_all(&dir).ok();
 }
 
