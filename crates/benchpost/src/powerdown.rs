@@ -15,6 +15,8 @@ pub fn leak_peak(dir: &Path, name: &str) -> Result<Peak, String> {
 pub fn report(cells: &[(String, Peak)], kit: Peak) -> Result<String, String> {
     let ((cell, at), value) = greatest(cells.iter().map(|(c, p)| ((c, p.at), p.value))).ok_or("no cell given")?;
     let mut out = figure("pin_leak_na", value * 1e9);
+
+    // A peak on the last point of the ramp is the worst itself and no bound, because the ramp ends at the highest voltage the bus reaches.
     out += &format!("* pin_leak: {cell} at {} V\n", significant(at, 4));
     out += &figure("kit_pin_leak_na", kit.value * 1e9);
     Ok(out)
@@ -47,5 +49,14 @@ mod tests {
         assert_eq!(report(&first, kit).unwrap(), expected);
         let second = [cell("b", 2e-9, 0.35), cell("a", 1e-9, 0.7)];
         assert_eq!(report(&second, kit).unwrap(), expected);
+    }
+
+    #[test]
+    fn peak_at_the_end_of_the_ramp_is_named_as_a_peak() {
+        let kit = Peak { value: 5e-9, at: 1.2 };
+        let expected = "pin_leak_na = 3.000000e+00\n* pin_leak: b at 1.2 V\nkit_pin_leak_na = 5.000000e+00\n";
+        for cells in [[cell("a", 1e-9, 0.7), cell("b", 3e-9, 1.2)], [cell("b", 3e-9, 1.2), cell("a", 1e-9, 0.7)]] {
+            assert_eq!(report(&cells, kit).unwrap(), expected);
+        }
     }
 }

@@ -99,13 +99,13 @@ fn backfeed_figures_in_either_order() {
 pin_held_na = 4.000000e+00
 * pin_held: cell_a at 0.6 V
 rail_held_na = 7.000000e-03
-* rail_held: cell_b at 1.2 V
+* rail_held: cell_b at 1.2 V, the last point of the sweep, so rail_held_na is only a lower bound on the peak
 pin_dead_na = 8.000000e+00
-* pin_dead: cell_b at 1.2 V
+* pin_dead: cell_b at 1.2 V, the last point of the sweep, so pin_dead_na is only a lower bound on the peak
 rail_dead_na = 4.000000e-02
 * rail_dead: cell_b at 0 V
 pin_na = 8.000000e+00
-* pin: dead, cell_b at 1.2 V
+* pin: dead, cell_b at 1.2 V, the last point of the sweep, so pin_na is only a lower bound on the peak
 kit_pin_held_na = 5.000000e-01
 kit_rail_held_na = 3.000000e-04
 kit_pin_dead_na = 2.000000e+01
