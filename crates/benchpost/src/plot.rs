@@ -18,6 +18,9 @@ const TOP: f64 = 40.0;
 const PLOT_WIDTH: f64 = 340.0;
 const PLOT_HEIGHT: f64 = 290.0;
 const LEFTS: [f64; 2] = [80.0, 520.0];
+const LINE_STEP: f64 = 22.0;
+const CURRENTS: [(&str, &str); 2] = [("pin", "current into the bus pin"), ("rail", "current into the rail")];
+const RAIL_DASH: &str = " stroke-dasharray=\"6 4\"";
 
 /// One corner and temperature to draw, as `corner:temp` on the command line.
 #[derive(Clone, Debug, PartialEq)]
@@ -173,6 +176,39 @@ fn path_data(axes: &Axes, left: f64, points: &[(f64, f64)]) -> String {
     parts.join(" ")
 }
 
+/// What the log axis leaves out of one curve: the count of points at or below 0 nA, their rail
+/// voltages as runs of neighbouring points, and the lowest current. None when every point is drawn.
+fn not_drawn(points: &[(f64, f64)]) -> Option<String> {
+    let left_out: Vec<usize> = (0..points.len()).filter(|&k| points[k].1 <= 0.0).collect();
+    let lowest = left_out.iter().map(|&k| points[k].1).reduce(f64::min)?;
+
+    let mut runs: Vec<(usize, usize)> = Vec::new();
+    for &k in &left_out {
+        match runs.last_mut() {
+            Some(run) if run.1 + 1 == k => run.1 = k,
+            _ => runs.push((k, k)),
+        }
+    }
+    let mut spans: Vec<String> = runs
+        .iter()
+        .map(|&(first, last)| {
+            if first == last {
+                format!("{} V", significant(points[first].0, 4))
+            } else {
+                format!("{} to {} V", significant(points[first].0, 4), significant(points[last].0, 4))
+            }
+        })
+        .collect();
+    let last_span = spans.pop().unwrap();
+    let spans = if spans.is_empty() { last_span } else { format!("{} and {last_span}", spans.join(", ")) };
+
+    let count = match left_out.len() {
+        1 => "1 point".to_string(),
+        n => format!("{n} points"),
+    };
+    Some(format!("at or below 0 nA at {count}, not drawn (rail voltage {spans}, lowest {} nA)", significant(lowest, 4)))
+}
+
 fn panel(out: &mut String, axes: &Axes, left: f64, state: &str, title: &str) {
     let bottom = TOP + PLOT_HEIGHT;
     let right = left + PLOT_WIDTH;
@@ -294,6 +330,20 @@ pub fn plot(csv: &str, source: &str, ats: &[At], cell: &str) -> Result<String, S
     let all = curves.iter().flatten().flatten();
     let axes = Axes::fit(x_ends[0], all.flat_map(|p| [p.1, p.2])).ok_or(format!("{source}: no positive current of {cell} to plot"))?;
 
+    // A log axis cannot show a current at or below zero. Such points leave a gap in the curve, and a line under the legend names them.
+    let mut notes = Vec::new();
+    for (p, (_, title)) in PANELS.iter().enumerate() {
+        for (k, at) in ats.iter().enumerate() {
+            for (what, name) in CURRENTS {
+                let points: Vec<(f64, f64)> = curves[k][p].iter().map(|q| (q.0, if what == "pin" { q.1 } else { q.2 })).collect();
+                if let Some(text) = not_drawn(&points) {
+                    notes.push((k, what, format!("{}, {} °C, {title}: {name} {text}", at.corner, at.temp)));
+                }
+            }
+        }
+    }
+    let height = HEIGHT + LINE_STEP * notes.len() as f64;
+
     // An XML comment may not hold a double hyphen.
     let mut named = source.to_string();
     while named.contains("--") {
@@ -303,9 +353,9 @@ pub fn plot(csv: &str, source: &str, ats: &[At], cell: &str) -> Result<String, S
     out.push_str(&format!(
         "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"{w}\" height=\"{h}\" viewBox=\"0 0 {w} {h}\" font-family=\"sans-serif\" font-size=\"12\">\n",
         w = WIDTH,
-        h = HEIGHT
+        h = height
     ));
-    out.push_str(&format!("<rect width=\"{WIDTH}\" height=\"{HEIGHT}\" fill=\"white\"/>\n<defs>\n"));
+    out.push_str(&format!("<rect width=\"{WIDTH}\" height=\"{height}\" fill=\"white\"/>\n<defs>\n"));
     for ((state, _), left) in PANELS.iter().zip(LEFTS) {
         out.push_str(&format!(
             "<clipPath id=\"clip-{state}\"><rect x=\"{}\" y=\"{}\" width=\"{}\" height=\"{}\"/></clipPath>\n",
@@ -325,7 +375,7 @@ pub fn plot(csv: &str, source: &str, ats: &[At], cell: &str) -> Result<String, S
             let points = &curves[k][p];
             let pin: Vec<(f64, f64)> = points.iter().map(|q| (q.0, q.1)).collect();
             let rail: Vec<(f64, f64)> = points.iter().map(|q| (q.0, q.2)).collect();
-            for (what, data, dash) in [("pin", pin, ""), ("rail", rail, " stroke-dasharray=\"6 4\"")] {
+            for (what, data, dash) in [("pin", pin, ""), ("rail", rail, RAIL_DASH)] {
                 out.push_str(&format!(
                     "<path id=\"{state}-{what}-{k}\" d=\"{}\" fill=\"none\" stroke=\"{}\" stroke-width=\"1.5\"{dash} clip-path=\"url(#clip-{state})\"><title>{} {} °C {what}</title></path>\n",
                     path_data(&axes, left, &data),
@@ -352,9 +402,9 @@ pub fn plot(csv: &str, source: &str, ats: &[At], cell: &str) -> Result<String, S
         out.push_str(&format!("<text x=\"{}\" y=\"{}\">{}, {} °C</text>\n", num(x + 30.0), num(y + 4.0), escape(&at.corner), escape(&at.temp)));
         x += 130.0;
     }
-    y += 22.0;
+    y += LINE_STEP;
     x = LEFTS[0];
-    for (what, dash) in [("current into the bus pin", ""), ("current into the rail", " stroke-dasharray=\"6 4\"")] {
+    for ((_, what), dash) in CURRENTS.iter().zip(["", RAIL_DASH]) {
         out.push_str(&format!(
             "<line x1=\"{}\" y1=\"{y}\" x2=\"{}\" y2=\"{y}\" stroke=\"black\" stroke-width=\"1.5\"{dash}/>\n",
             num(x),
@@ -365,6 +415,20 @@ pub fn plot(csv: &str, source: &str, ats: &[At], cell: &str) -> Result<String, S
         x += 210.0;
     }
     out.push_str(&format!("<text x=\"{}\" y=\"{}\">{}</text>\n", num(x), num(y + 4.0), escape(cell)));
+
+    // points not drawn, each after a sample of its curve
+    for (k, what, text) in &notes {
+        y += LINE_STEP;
+        let dash = if *what == "pin" { "" } else { RAIL_DASH };
+        out.push_str(&format!(
+            "<line x1=\"{}\" y1=\"{y}\" x2=\"{}\" y2=\"{y}\" stroke=\"{}\" stroke-width=\"1.5\"{dash}/>\n",
+            num(LEFTS[0]),
+            num(LEFTS[0] + 24.0),
+            COLOURS[*k],
+            y = num(y)
+        ));
+        out.push_str(&format!("<text x=\"{}\" y=\"{}\" font-size=\"11\">{}</text>\n", num(LEFTS[0] + 30.0), num(y + 4.0), escape(text)));
+    }
     out.push_str("</svg>\n");
     Ok(out)
 }
@@ -398,6 +462,21 @@ mod tests {
         assert!((tick_step(1.0) - 0.2).abs() < 1e-12);
         assert!((tick_step(1.5) - 0.25).abs() < 1e-12);
         assert!((tick_step(3.3) - 1.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn points_at_or_below_zero_are_counted_in_runs() {
+        let curve = [(0.0, -0.5), (0.1, 1.0), (0.2, 0.0), (0.3, -2.0), (0.4, 3.0), (0.5, 0.0), (0.6, -1.0)];
+        assert_eq!(
+            not_drawn(&curve).unwrap(),
+            "at or below 0 nA at 5 points, not drawn (rail voltage 0 V, 0.2 to 0.3 V and 0.5 to 0.6 V, lowest -2 nA)"
+        );
+        assert_eq!(
+            not_drawn(&[(1.16, -0.01), (1.2, -0.18)]).unwrap(),
+            "at or below 0 nA at 2 points, not drawn (rail voltage 1.16 to 1.2 V, lowest -0.18 nA)"
+        );
+        assert_eq!(not_drawn(&[(0.0, 0.0), (0.4, 1.0)]).unwrap(), "at or below 0 nA at 1 point, not drawn (rail voltage 0 V, lowest 0 nA)");
+        assert_eq!(not_drawn(&[(0.0, 1e-9), (0.4, 1.0)]), None);
     }
 
     #[test]
