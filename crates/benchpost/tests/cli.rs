@@ -39,12 +39,22 @@ fn benchpost(dir: &Path, args: &[&str]) -> Run {
     Run { ok: out.status.success(), stdout: String::from_utf8(out.stdout).unwrap(), stderr: String::from_utf8(out.stderr).unwrap() }
 }
 
-/// A failed run: non-zero exit, no figure on standard output, and a message naming `file`.
-fn refused(run: &Run, file: &str) {
+/// A failed run: non-zero exit, no figure on standard output, and a message naming `what`.
+fn refused(run: &Run, what: &str) {
     assert!(!run.ok, "accepted: {}", run.stdout);
     assert!(!run.stdout.lines().any(|l| l.contains('=')), "{}", run.stdout);
-    assert!(run.stderr.contains(file), "{}", run.stderr);
+    assert!(run.stderr.contains(what), "{}", run.stderr);
 }
+
+/// Cell lists that both commands must refuse, with the message each gives. Every file named exists,
+/// so only the check of the names can refuse them.
+const BAD_CELLS: [(&[&str], &str); 5] = [
+    (&["--kit", "sg13g2_ebufn_2", "cell_a", "cell_b", "cell_a"], "cell cell_a given twice"),
+    (&["--kit", "sg13g2_ebufn_2", "cell_b", "cell_b"], "cell cell_b given twice"),
+    (&["--kit", "sg13g2_ebufn_2", "cell_a", "sg13g2_ebufn_2"], "sg13g2_ebufn_2 is given as the kit and as a cell"),
+    (&["--kit", "sg13g2_ebufn_2", "cell_a,cell_b"], "cell name cell_a,cell_b holds a comma"),
+    (&["--kit", "sg13g2_ebufn_2,cell_a", "cell_b"], "cell name sg13g2_ebufn_2,cell_a holds a comma"),
+];
 
 #[test]
 fn powerdown_names_the_leakiest_cell_in_either_order() {
@@ -65,6 +75,14 @@ fn powerdown_with_a_missing_file_prints_no_figure() {
 }
 
 #[test]
+fn powerdown_refuses_cells_twice_kit_as_cell_and_commas() {
+    for (args, message) in BAD_CELLS {
+        let run = benchpost(&case("powerdown"), &[&["powerdown"], args].concat());
+        refused(&run, message);
+    }
+}
+
+#[test]
 fn unset_run_folder_fails() {
     let out = Command::new(env!("CARGO_BIN_EXE_benchpost"))
         .env_remove("SIGNOFF_DIR")
@@ -81,13 +99,13 @@ fn backfeed_figures_in_either_order() {
 pin_held_na = 4.000000e+00
 * pin_held: cell_a at 0.6 V
 rail_held_na = 7.000000e-03
-* rail_held: cell_b at 1.2 V
+* rail_held: cell_b at 1.2 V, the last point of the sweep, so rail_held_na is only a lower bound on the peak
 pin_dead_na = 8.000000e+00
-* pin_dead: cell_b at 1.2 V
+* pin_dead: cell_b at 1.2 V, the last point of the sweep, so pin_dead_na is only a lower bound on the peak
 rail_dead_na = 4.000000e-02
 * rail_dead: cell_b at 0 V
 pin_na = 8.000000e+00
-* pin: dead, cell_b at 1.2 V
+* pin: dead, cell_b at 1.2 V, the last point of the sweep, so pin_na is only a lower bound on the peak
 kit_pin_held_na = 5.000000e-01
 kit_rail_held_na = 3.000000e-04
 kit_pin_dead_na = 2.000000e+01
@@ -122,6 +140,18 @@ fn backfeed_with_a_missing_file_prints_no_figure_and_leaves_no_table() {
     let run = benchpost(&dir, &["backfeed", "--kit", "sg13g2_ebufn_2", "cell_a", "cell_b"]);
     refused(&run, "bf_dead_cell_b.dat");
     assert!(!dir.join("backfeed.csv").exists());
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn backfeed_refuses_cells_twice_kit_as_cell_and_commas_and_leaves_no_table() {
+    let dir = copy_case("backfeed", "backfeed_names");
+    for (args, message) in BAD_CELLS {
+        std::fs::write(dir.join("backfeed.csv"), "state,cell,rail_v,pin_na,rail_na\nheld,cell_a,0,1,1\n").unwrap();
+        let run = benchpost(&dir, &[&["backfeed"], args].concat());
+        refused(&run, message);
+        assert!(!dir.join("backfeed.csv").exists(), "{args:?}");
+    }
     std::fs::remove_dir_all(&dir).ok();
 }
 
