@@ -127,7 +127,8 @@ backfeed
     enabled driver on a low supply, which only the rule of use can prevent. For each state the bench prints the
     greatest pin current (``pin_held_na``, ``pin_dead_na``) and the greatest current into the rail
     (``rail_held_na``, ``rail_dead_na``), each with the rail voltage where it occurs on a comment line, and
-    ``pin_na``, the greater of the two pin currents. sg13g2_ebufn_2 gets the same sweeps (``kit_`` figures). The
+    ``pin_na``, the greater of the two pin currents. A greatest value on the last point of a sweep is named on its
+    comment line as a lower bound, because the curve may still rise past the end of the sweep. sg13g2_ebufn_2 gets the same sweeps (``kit_`` figures). The
     curves of the library's cells go to backfeed.csv in the run folder, and ``make curves`` gathers the runs of the
     last signoff run into reports/backfeed.csv and draws the figure below.
 
@@ -334,7 +335,8 @@ the whole sweep. None of the project's rows is met yet, and all four stand in si
   0.74 V, the window that the architecture gives for the concept at 0.7 V (MP and the keeper path while K has not
   flipped). In the dead-core state the peak lies at 0.27 to 0.40 V, where the architecture puts the Z junction
   and MB. The branch currents of our driver have not been probed, so which path carries the current is not
-  shown here. At ss, -40 C the dead-core peak sits at the end of the 0.4 V sweep.
+  shown here. At ss, -40 C the dead-core greatest value (3.5 nA) sits on the last point of the 0.4 V sweep, so it is
+  only a lower bound on that curve's peak.
 - float_hold fails at tt -40 C, ff -40 C and ff 25 C, the three points at which the concept failed. At ff -40 C
   the rail holds at 285 mV. A sweep of the ff -40 C deck from 0.25 to 0.32 V in 1 mV steps, with GB probed,
   showed GB falling from 0.46 V to 3 mV between 0.286 and 0.289 V, just above the hold point.
@@ -345,4 +347,5 @@ the whole sweep. None of the project's rows is met yet, and all four stand in si
 
    Current from the bus pin (solid) and into the rail (dashed) of ipso_ebufn_fs_4 against the rail voltage, at tt
    25 C and ff 125 C, with TE_B held high (left) and with TE_B and A at the rail (right). Drawn by ``make curves``
-   from reports/backfeed.csv.
+   from reports/backfeed.csv. The log axis cannot show a current at or below 0 nA, so the lines under the legend
+   name each such run of points, with its rail voltages and its lowest value.
