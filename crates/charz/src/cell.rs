@@ -7,6 +7,8 @@ use std::path::Path;
 
 /// Supply and bias pins of every ipso cell, with their Liberty pg_type.
 pub const PG_PINS: [(&str, &str); 3] = [("VDD", "primary_power"), ("VSS", "primary_ground"), ("VBIAS", "nwell")];
+/// Supply pins of the kit's cells, which have no VBIAS.
+pub const KIT_PG_PINS: [(&str, &str); 2] = [("VDD", "primary_power"), ("VSS", "primary_ground")];
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -37,6 +39,8 @@ pub struct Cell {
     pub name: String,
     /// schematic port order
     pub ports: Vec<String>,
+    /// supply and bias pins with their pg_type
+    pub pg_pins: &'static [(&'static str, &'static str)],
     pub inputs: Vec<String>,
     pub outputs: Vec<Output>,
 }
@@ -82,17 +86,30 @@ impl Cell {
     /// Reads the ports from the schematic's .subckt line and the outputs from liberty.toml.
     pub fn read(name: &str, cell_dir: &Path) -> Result<Cell, String> {
         let ports = subckt_ports(&cell_dir.join(format!("{name}.spice")), name)?;
-
-        let function_path = cell_dir.join("liberty.toml");
-        let text = std::fs::read_to_string(&function_path).map_err(|e| format!("{}: {e}", function_path.display()))?;
-        let file: FunctionFile = toml::from_str(&text).map_err(|e| format!("{}: {e}", function_path.display()))?;
-        Cell::new(name, ports, file.output.into_iter().map(|o| (o.pin, o.function, o.three_state)).collect())
-            .map_err(|e| format!("{}: {e}", function_path.display()))
+        Cell::with_function_file(name, ports, &PG_PINS, &cell_dir.join("liberty.toml"))
     }
 
-    pub fn new(name: &str, ports: Vec<String>, outputs: Vec<(String, String, Option<String>)>) -> Result<Cell, String> {
-        let is_pg = |p: &str| PG_PINS.iter().any(|(n, _)| *n == p);
-        for (pg, _) in PG_PINS {
+    /// A kit cell: ports from the kit's schematic, outputs from function_dir/liberty.toml.
+    pub fn read_kit(name: &str, function_dir: &Path, kit_spice: &Path) -> Result<Cell, String> {
+        let ports = subckt_ports(kit_spice, name)?;
+        Cell::with_function_file(name, ports, &KIT_PG_PINS, &function_dir.join("liberty.toml"))
+    }
+
+    fn with_function_file(name: &str, ports: Vec<String>, pg_pins: &'static [(&'static str, &'static str)], path: &Path) -> Result<Cell, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+        let file: FunctionFile = toml::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+        Cell::new(name, ports, pg_pins, file.output.into_iter().map(|o| (o.pin, o.function, o.three_state)).collect())
+            .map_err(|e| format!("{}: {e}", path.display()))
+    }
+
+    pub fn new(
+        name: &str,
+        ports: Vec<String>,
+        pg_pins: &'static [(&'static str, &'static str)],
+        outputs: Vec<(String, String, Option<String>)>,
+    ) -> Result<Cell, String> {
+        let is_pg = |p: &str| pg_pins.iter().any(|(n, _)| *n == p);
+        for (pg, _) in pg_pins {
             if !ports.iter().any(|p| p == pg) {
                 return Err(format!("{name} has no {pg} port"));
             }
@@ -121,7 +138,7 @@ impl Cell {
                 return Err(format!("{}: {p} is not an input of {name}", o.pin));
             }
         }
-        Ok(Cell { name: name.to_string(), ports, inputs, outputs: parsed })
+        Ok(Cell { name: name.to_string(), ports, pg_pins, inputs, outputs: parsed })
     }
 
     /// Every state of the inputs, in binary order of `inputs`.
@@ -235,7 +252,7 @@ mod tests {
 
     fn ebufn() -> Cell {
         let ports = ["A", "TE_B", "Z", "VBIAS", "VDD", "VSS"].map(String::from).to_vec();
-        Cell::new("ebufn", ports, vec![("Z".into(), "A".into(), Some("TE_B".into()))]).unwrap()
+        Cell::new("ebufn", ports, &PG_PINS, vec![("Z".into(), "A".into(), Some("TE_B".into()))]).unwrap()
     }
 
     #[test]
@@ -267,7 +284,7 @@ mod tests {
     #[test]
     fn mux_select_is_non_unate_with_two_side_states() {
         let ports = ["A0", "A1", "S", "X", "VBIAS", "VDD", "VSS"].map(String::from).to_vec();
-        let cell = Cell::new("mux", ports, vec![("X".into(), "!S&A0 | S&A1".into(), None)]).unwrap();
+        let cell = Cell::new("mux", ports, &PG_PINS, vec![("X".into(), "!S&A0 | S&A1".into(), None)]).unwrap();
         let cases = cell.cases().unwrap();
         let select: Vec<&Case> = cases.iter().filter(|c| c.input == "S").collect();
         assert_eq!(select.len(), 4);
@@ -277,10 +294,11 @@ mod tests {
     #[test]
     fn bad_descriptions_fail() {
         let ports = ["A", "Z", "VDD", "VSS"].map(String::from).to_vec();
-        assert!(Cell::new("x", ports, vec![]).is_err(), "no VBIAS");
+        assert!(Cell::new("x", ports.clone(), &PG_PINS, vec![]).is_err(), "no VBIAS");
+        assert!(Cell::new("x", ports, &KIT_PG_PINS, vec![("Z".into(), "A".into(), None)]).is_ok(), "kit cell");
         let ports = ["A", "Z", "VBIAS", "VDD", "VSS"].map(String::from).to_vec();
-        assert!(Cell::new("x", ports.clone(), vec![("Y".into(), "A".into(), None)]).is_err());
-        assert!(Cell::new("x", ports.clone(), vec![("Z".into(), "B".into(), None)]).is_err());
-        assert!(Cell::new("x", ports, vec![("Z".into(), "A &".into(), None)]).is_err());
+        assert!(Cell::new("x", ports.clone(), &PG_PINS, vec![("Y".into(), "A".into(), None)]).is_err());
+        assert!(Cell::new("x", ports.clone(), &PG_PINS, vec![("Z".into(), "B".into(), None)]).is_err());
+        assert!(Cell::new("x", ports, &PG_PINS, vec![("Z".into(), "A &".into(), None)]).is_err());
     }
 }

@@ -93,6 +93,8 @@ fn header(title: &str, cell: &Cell, netlist: &Path, corner: &Corner, pdk: &Path)
     let nodes: Vec<String> = cell.ports.iter().map(|p| node(p)).collect();
     writeln!(d, "xdut {} {}", nodes.join(" "), cell.name).unwrap();
     writeln!(d, "vvdd vdd 0 {}", corner.vdd).unwrap();
+    // A kit cell has no VBIAS port, so its vbias source stands alone and delivers nothing. It is
+    // kept so that every deck prints the same measures.
     writeln!(d, "vvbias vbias 0 {}", corner.vdd).unwrap();
     writeln!(d, "vvss vss 0 0").unwrap();
     for p in &cell.inputs {

@@ -1,6 +1,6 @@
 //! charz: characterises cells on their extracted netlists and writes one Liberty file per corner.
 
-use charz::cell::Cell;
+use charz::cell::{subckt_ports, Cell, KIT_PG_PINS, PG_PINS};
 use charz::deck::{self, LOADS_PF, SLEWS_NS};
 use charz::collect::{arcs_points, static_results};
 use charz::liberty::{self, Point, Results};
@@ -8,9 +8,15 @@ use charz::run::{run_all, Job};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: charz [--jobs N] [--corner NAME]... [--limits FILE] [--netlists DIR] [--lef DIR] [--work DIR] [--out DIR] CELL...";
+const USAGE: &str = "usage: charz [--kit] [--jobs N] [--corner NAME]... [--limits FILE] [--netlists DIR] [--lef DIR] [--work DIR] [--out DIR] CELL...";
+
+/// Kit cells: function files, and the kit's schematics and LEF under its folder.
+const KIT_FUNCTIONS: &str = "kit";
+const KIT_SPICE: &str = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+const KIT_LEF: &str = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
 
 struct Args {
+    kit: bool,
     jobs: usize,
     corners: Vec<String>,
     limits: PathBuf,
@@ -23,6 +29,7 @@ struct Args {
 
 fn parse_args() -> Result<Args, String> {
     let mut a = Args {
+        kit: false,
         jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
         corners: Vec::new(),
         limits: "signoff/ipso.limits.toml".into(),
@@ -36,6 +43,7 @@ fn parse_args() -> Result<Args, String> {
     while let Some(arg) = it.next() {
         let mut value = |what: &str| it.next().ok_or(format!("{arg} needs {what}"));
         match arg.as_str() {
+            "--kit" => a.kit = true,
             "--jobs" => a.jobs = value("a count")?.parse().map_err(|_| "--jobs needs a count")?,
             "--corner" => a.corners.push(value("a name")?),
             "--limits" => a.limits = value("a file")?.into(),
@@ -53,10 +61,15 @@ fn parse_args() -> Result<Args, String> {
     Ok(a)
 }
 
-/// Cell area from the SIZE line of its LEF.
-fn lef_area(path: &Path) -> Result<f64, String> {
+/// Cell area from the SIZE line of its MACRO in a LEF file.
+fn lef_area(path: &Path, cell: &str) -> Result<f64, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    let line = text.lines().find(|l| l.trim_start().starts_with("SIZE ")).ok_or(format!("{}: no SIZE", path.display()))?;
+    let line = text
+        .lines()
+        .skip_while(|l| l.split_whitespace().collect::<Vec<_>>() != ["MACRO", cell])
+        .take_while(|l| l.split_whitespace().collect::<Vec<_>>() != ["END", cell])
+        .find(|l| l.trim_start().starts_with("SIZE "))
+        .ok_or(format!("{}: no SIZE in MACRO {cell}", path.display()))?;
     let words: Vec<&str> = line.split_whitespace().collect();
     match words.as_slice() {
         ["SIZE", x, "BY", y, ";"] => {
@@ -101,14 +114,24 @@ fn run() -> Result<(), String> {
 
     let mut cells = Vec::new();
     for name in &args.cells {
-        let cell = Cell::read(name, &Path::new("cells").join(name))?;
+        let (cell, area) = if args.kit {
+            let cell = Cell::read_kit(name, &Path::new(KIT_FUNCTIONS).join(name), &pdk.join(KIT_SPICE))?;
+            (cell, lef_area(&pdk.join(KIT_LEF), name)?)
+        } else {
+            (Cell::read(name, &Path::new("cells").join(name))?, lef_area(&args.lef.join(format!("{name}.lef")), name)?)
+        };
         let cases = cell.cases()?;
-        let area = lef_area(&args.lef.join(format!("{name}.lef")))?;
         let netlist = args.netlists.join(format!("{name}.spice"));
         if !netlist.is_file() {
             return Err(format!("{}: no extracted netlist", netlist.display()));
         }
         let netlist = std::fs::canonicalize(&netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
+
+        // ports in the deck's order
+        let extracted = subckt_ports(&netlist, name)?;
+        if extracted != cell.ports {
+            return Err(format!("{}: ports {} differ from the schematic's {}", netlist.display(), extracted.join(" "), cell.ports.join(" ")));
+        }
         cells.push((cell, cases, area, netlist));
     }
 
@@ -177,14 +200,16 @@ fn run() -> Result<(), String> {
 
     // every library is complete before the first is written
     let generator = format!("charz from the extracted netlists of {}", args.cells.join(", "));
+    let (prefix, pg_pins) = if args.kit { (liberty::KIT_LIBRARY, &KIT_PG_PINS[..]) } else { (liberty::OWN_LIBRARY, &PG_PINS[..]) };
     let mut libraries = Vec::new();
     for (ci, corner) in corners.iter().enumerate() {
-        let mut text = liberty::header(corner, &generator);
+        let name = liberty::library_name(prefix, corner);
+        let mut text = liberty::header(&name, corner, pg_pins, &generator);
         for (ki, (cell, cases, area, _)) in cells.iter().enumerate() {
             text += &liberty::cell_group(cell, *area, cases, &results[&(ci, ki)])?;
         }
         text += "}\n";
-        libraries.push((args.out.join(format!("{}.lib", liberty::library_name(corner))), text));
+        libraries.push((args.out.join(format!("{name}.lib")), text));
     }
     std::fs::create_dir_all(&args.out).map_err(|e| format!("{}: {e}", args.out.display()))?;
     for (path, text) in libraries {

@@ -83,3 +83,28 @@ fn broken_netlist_fails() {
     assert!(!written);
     std::fs::remove_dir_all(&dir).ok();
 }
+
+#[test]
+fn kit_cell_without_function_file_fails() {
+    let dir = scratch("kit_function");
+    let run = Command::new(env!("CARGO_BIN_EXE_charz"))
+        .current_dir(&dir)
+        .arg("--limits")
+        .arg(repo().join("signoff/ipso.limits.toml"))
+        .args(["--kit", "--corner", "tt", "sg13g2_ebufn_4"])
+        .output()
+        .unwrap();
+    let message = String::from_utf8_lossy(&run.stderr);
+    assert!(!run.status.success() && message.contains("kit/sg13g2_ebufn_4/liberty.toml"), "{message}");
+    assert!(!dir.join("build").exists());
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn cell_not_in_the_kit_fails() {
+    let dir = scratch("nokit");
+    let (ok, message, written) = charz(&dir, &["--kit", "--corner", "tt", "nokit_buf_1"], &dir);
+    assert!(!ok && message.contains("no .subckt nokit_buf_1 line"), "{message}");
+    assert!(!written);
+    std::fs::remove_dir_all(&dir).ok();
+}
