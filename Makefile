@@ -5,6 +5,7 @@ $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
 CELLS := ipso_wellbias_1 ipso_ebufn_fs_4
+KIT_CELLS := sg13g2_ebufn_4 sg13g2_ebufn_2 sg13g2_einvn_2
 BIN := target/release
 JOBS ?= $(shell nproc)
 SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
@@ -28,10 +29,13 @@ layout: $(BIN)/cellgen
 	$(BIN)/cellgen area $(CELLS)
 
 # Liberty at every corner of signoff/ipso.limits.toml, from the extracted netlists of the last
-# layout, then the Verilog models from the typical Liberty
+# layout, then the kit's three-state cells at tt on the same footing for doc/characterisation.rst,
+# then the Verilog models from the typical Liberty
 characterise: $(BIN)/charz $(BIN)/views
 	signoff extract signoff/ipso.toml
+	signoff extract signoff/ipso.toml $(KIT_CELLS)
 	$(BIN)/charz --jobs $(JOBS) $(CELLS)
+	$(BIN)/charz --jobs $(JOBS) --kit --corner tt $(KIT_CELLS)
 	$(BIN)/views --liberty $(TYPICAL) --out build/verilog $(CELLS)
 
 # built views into the committed folders, which signoff compares with the next build
