@@ -16,6 +16,10 @@ ipso_rail_ss_1p08V_125C    ss      1.08 V  125 C
 ipso_rail_ff_1p32V_m40C    ff      1.32 V  -40 C
 ========================== ======= ======= ===========
 
+``make characterise`` also writes kit_sg13g2_tt_1p20V_25C, which holds the kit's sg13g2_ebufn_4, sg13g2_ebufn_2
+and sg13g2_einvn_2 characterised in the same way at tt only, for the comparison under Results. signoff's rebuilt
+check holds it to the build as well, but it is no corner file of the library and its liberty check does not read it.
+
 Runs
 ----
 
@@ -38,11 +42,17 @@ TE_B rises A = 1       three_state_disable   cell_fall (1 to Z)
 
 One ngspice run covers every case of a cell at one point of the kit's 7 by 7 index (input slew 18.6 ps to
 2.507 ns, load 1 fF to 300 fF), each case as a transient of its own. One more run per cell and corner measures pin
-capacitance and leakage. For the two cells this makes 51 runs per corner, 153 in all. Each run is single-threaded
-in its own folder under build/charz, and ``--jobs`` sets how many run at once. A run that ngspice voids, or a log
-that lacks any measure or holds an unparsed one, stops charz before any file is written. Where several states of
-the other inputs move an output the same way, the table takes the state with the greatest delay, and its slew and
-energy with it.
+capacitance and leakage. For the two cells this makes 51 runs per corner, 153 in all, and the three kit cells add
+150 runs at tt. Each run is single-threaded in its own folder under build/charz, and ``--jobs`` sets how many run
+at once. A run that ngspice voids, or a log that lacks any measure or holds an unparsed one, stops charz before any
+file is written. Where several states of the other inputs move an output the same way, the table takes the state
+with the greatest delay, and its slew and energy with it.
+
+The kit's cells are characterised by ``charz --kit``, which reads each function from kit/NAME/liberty.toml (kept by
+hand as in the kit's Liberty), the pins from the kit's sg13g2_stdcell.spice and the area from the kit's LEF. Their
+only pg_pins are VDD and VSS. The decks keep the VBIAS source, which is connected to nothing there and so delivers
+no charge. A name that the kit's SPICE does not hold, or a kit cell without a function file, stops charz before any
+run.
 
 Definitions
 -----------
@@ -89,21 +99,58 @@ the enable tables, 0z and 1z the disable tables, and 01 and 10 repeat the enable
 Results
 -------
 
-At tt, input slew 18.6 ps and load 39 fF, from lib/ipso_rail_tt_1p20V_25C.lib as written by ``make characterise``
-for this commit, and from the kit's sg13g2_stdcell_typ_1p20V_25C. The kit's tables are read at an index of 39 fF
-and at 39 fF plus its own Z capacitance (8.8 fF rising, 14.5 fF falling), which is our load convention.
+The figures below are at tt, input slew 18.6 ps and load 39 fF, from the charz run of ``make characterise`` on
+commit 6ec717d. Our cell is read from lib/ipso_rail_tt_1p20V_25C.lib and the kit's cells from
+lib/kit_sg13g2_tt_1p20V_25C.lib. Both come from the same decks and definitions on the netlists that
+``signoff extract`` writes, so the charz columns stand on the same footing. The kit's published
+sg13g2_stdcell_typ_1p20V_25C.lib comes from another characteriser and is kept as a further column. Its tables are
+indexed by load plus the cell's own Z capacitance, so they are read at 18.6 ps and an index of 39 fF plus the Z
+capacitance of the output edge (rise_capacitance where Z rises, fall_capacitance where it falls), which is a 39 fF
+load as in our tables. The value is interpolated linearly between the two nearest index points. For sg13g2_ebufn_4
+this reads the index at 47.8 fF for Z rising and 53.5 fF for Z falling.
 
-============================== =============== =========================== ============================
-Figure                         ipso_ebufn_fs_4 sg13g2_ebufn_4, index 39 fF sg13g2_ebufn_4, load 39 fF
-============================== =============== =========================== ============================
-A to Z rise                    130.0 ps        119.3 ps                    133.0 ps
-A to Z fall                    119.8 ps        114.0 ps                    131.5 ps
-A to Z rise plus fall energy   38.5 fJ         35.0 fJ                     35.5 fJ
-TE_B to Z enable, Z rising     176.3 ps        78.2 ps                     91.2 ps
-Z pin capacitance              6.31 fF         11.7 fF                     11.7 fF
-leakage, mean of the states    325 pW          376 pW                      376 pW
-============================== =============== =========================== ============================
+============================== ================ ================ =================
+Figure                         ipso_ebufn_fs_4, sg13g2_ebufn_4,  sg13g2_ebufn_4,
+                               charz            charz            published
+============================== ================ ================ =================
+A to Z, Z rising               130.0 ps         129.2 ps         133.0 ps
+A to Z, Z falling              119.8 ps         125.8 ps         131.5 ps
+A to Z, rise plus fall energy  38.5 fJ          36.1 fJ          35.5 fJ
+TE_B to Z enable, Z rising     176.3 ps         86.7 ps          91.2 ps
+TE_B to Z enable, Z falling    121.9 ps         110.0 ps         147.5 ps
+TE_B to Z disable, 0 to Z      37.1 ps          48.0 ps          53.1 ps
+TE_B to Z disable, 1 to Z      111.2 ps         23.6 ps          28.8 ps
+Z pin capacitance              6.31 fF          10.5 fF          11.7 fF
+leakage, mean of the states    325 pW           346 pW           376 pW
+============================== ================ ================ =================
 
-The enable delay is longer than the kit's because TE_B passes the EN inverter and the NAND or the NOR before MP or MN
-turns on. Input passive power (the energy of an input edge that moves no output) is not written yet, and neither is
-the energy of the disable arcs.
+On the same footing our A to Z delays are within 1% (Z rising) and 5% faster (Z falling) than sg13g2_ebufn_4, and
+the A to Z energy is 7% higher. The enable delay is longer than the kit's because TE_B passes the EN inverter and
+the NAND or the NOR before MP or MN turns on. The published disable figures follow the other characteriser's own
+definition, which its Liberty file does not state. The published Z capacitance is the mean of 8.8 fF rising and
+14.5 fF falling, where charz finds 10.5 fF on both edges with the driver off.
+
+The two kit cells that the power-down benches set beside ours are compared in the same way.
+
+============================== ================ ================ ================ ================
+Figure                         sg13g2_ebufn_2,  sg13g2_ebufn_2,  sg13g2_einvn_2,  sg13g2_einvn_2,
+                               charz            published        charz            published
+============================== ================ ================ ================ ================
+A to Z, Z rising               170.8 ps         177.5 ps         136.9 ps         142.0 ps
+A to Z, Z falling              143.1 ps         152.9 ps         100.0 ps         106.2 ps
+A to Z, rise plus fall energy  19.7 fJ          19.2 fJ          7.1 fJ           7.4 fJ
+TE_B to Z enable, Z rising     140.3 ps         145.0 ps         136.9 ps         143.4 ps
+TE_B to Z enable, Z falling    133.5 ps         200.5 ps         140.6 ps         not published
+TE_B to Z disable, 0 to Z      40.9 ps          46.1 ps          47.3 ps          50.3 ps
+TE_B to Z disable, 1 to Z      22.2 ps          27.6 ps          22.6 ps          not published
+Z pin capacitance              5.19 fF          5.95 fF          5.34 fF          6.00 fF
+leakage, mean of the states    217 pW           236 pW           147 pW           240 pW
+============================== ================ ================ ================ ================
+
+The published sg13g2_einvn_2 has only the tables where Z rises for its enable and disable arcs
+(three_state_enable_rise and three_state_disable_rise), and gives leakage only in the two enabled states. The charz
+mean of those two states is 219 pW. Its charz fall_power from A is slightly negative (-0.67 fJ), because over that
+transient VDD takes back 0.56 fC more than it delivers. The row gives the sum of both edges.
+
+Input passive power (the energy of an input edge that moves no output) is not written yet, and neither is the
+energy of the disable arcs.
