@@ -86,7 +86,10 @@ The disable figures are the only timing that signoff does not simulate again. cr
 compares both at one index point with a deck of its own (tests/cases/charz/disable.sp), which holds Z with an ideal
 source, and the 0 to Z and 1 to Z delays differ by a factor of three there, so a swapped edge fails it. The Z
 capacitance is compared with a hand sum of the junction, overlap and fringe charges of the devices on Z and the
-wiring capacitances to Z (crates/views/tests/z_capacitance.rs).
+wiring capacitances to Z (crates/views/tests/z_capacitance.rs). The test reads those devices, their geometry and the
+wiring from the extraction of the current layout (build/extracted/ipso_ebufn_fs_4.spice), so ``make test`` builds
+the layout and runs ``signoff extract`` first, and a net on Z without a voltage in tests/cases/charz/z_node.toml
+stops it.
 
 Verilog
 -------
@@ -127,10 +130,13 @@ leakage, mean of the states    325 pW           346 pW           376 pW
 On the same footing our A to Z delays are within 1% (Z rising) and 5% faster (Z falling) than sg13g2_ebufn_4, and
 the A to Z energy is 7% higher. The enable delay is longer than the kit's because TE_B passes the EN inverter and
 the NAND or the NOR before MP or MN turns on. The published disable figures follow the other characteriser's own
-definition, which its Liberty file does not state. The published Z capacitance is the mean of 8.8 fF rising and
+definition, which its Liberty file does not state. Our 1 to Z disable is 4.7 times that of sg13g2_ebufn_4. Its
+cause has not been probed. In our circuit MP turns off only after TE_B has passed the EN inverter, the NAND and the
+pass gate to GP, while MN is turned off by the NOR alone (0 to Z in 37.1 ps). The published Z capacitance is the mean of 8.8 fF rising and
 14.5 fF falling, where charz finds 10.5 fF on both edges with the driver off.
 
-The two kit cells that the power-down benches set beside ours are compared in the same way.
+sg13g2_ebufn_2, which the power-down benches set beside ours, and sg13g2_einvn_2, the kit cell that ipso_einvn_fs_2
+will be compared with, are compared in the same way.
 
 ============================== ================ ================ ================ ================
 Figure                         sg13g2_ebufn_2,  sg13g2_ebufn_2,  sg13g2_einvn_2,  sg13g2_einvn_2,
