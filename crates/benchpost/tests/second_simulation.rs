@@ -34,13 +34,18 @@ fn netlist(folder: &Path) -> PathBuf {
 
 /// A bench deck as signoff runs it: its title, the models and conditions of tt at 25 C, the cells, then its body.
 fn run_bench(work: &Path, bench: &str) -> PathBuf {
+    run_bench_with(work, bench, "").0
+}
+
+/// As `run_bench`, with `extra` lines put in ahead of the body; returns the folder and the log.
+fn run_bench_with(work: &Path, bench: &str, extra: &str) -> (PathBuf, String) {
     let folder = work.join(bench);
     let cells = netlist(&folder);
     let deck = std::fs::read_to_string(repo().join(format!("benches/{bench}.sp"))).unwrap();
     let (title, body) = deck.split_once('\n').unwrap();
-    let text = format!("{title}\n.lib {} mos_tt\n.temp 25\n.param vdd=1.2\n.include {}\n{body}", models(), cells.display());
-    run_one(&Job { folder: folder.clone(), deck: text }, &pdk()).unwrap();
-    folder
+    let text = format!("{title}\n.lib {} mos_tt\n.temp 25\n.param vdd=1.2\n.include {}\n{extra}{body}", models(), cells.display());
+    let log = run_one(&Job { folder: folder.clone(), deck: text }, &pdk()).unwrap();
+    (folder, log)
 }
 
 /// A deck of tests/cases/benchpost/second on our schematics, run in its own folder.
@@ -98,6 +103,29 @@ fn backfeed_at_zero_rail_matches_powerdown_at_full_pin() {
     println!("powerdown at 1.2 V {pd_na:.4} nA, backfeed at rail 0 V {bf_na:.4} nA");
     assert!(pd_na > 0.0);
     assert!((bf_na / pd_na - 1.0).abs() < 0.01, "{bf_na} nA against {pd_na} nA");
+    std::fs::remove_dir_all(&work).ok();
+}
+
+#[test]
+fn backfeed_held_state_matches_an_operating_point() {
+    let work = work("backfeed_held");
+    let bench = run_bench(&work, "backfeed");
+    let (_, log) = run_case(&work, "backfeed_held_op");
+    let rail = figure(&log, "rail_voltage");
+    let (op_pin_na, op_rail_na) = (figure(&log, "pin_current") * 1e9, figure(&log, "rail_current") * 1e9);
+
+    // sweep point at the operating point's rail
+    let table = Table::read(&bench.join("bf_held_ipso_ebufn_fs_4.dat"), "v-sweep", &["ipin", "irail"]).unwrap();
+    let (volts, pin, into_rail) = (table.column("v-sweep").unwrap(), table.column("ipin").unwrap(), table.column("irail").unwrap());
+    let row = volts.iter().position(|v| (v - rail).abs() < 1e-6).unwrap_or_else(|| panic!("no sweep point at {rail} V"));
+    let (pin_na, rail_na) = (pin[row] * 1e9, into_rail[row] * 1e9);
+    let peak_na = pin.iter().copied().fold(f64::NEG_INFINITY, f64::max) * 1e9;
+
+    println!("backfeed held at rail {rail:.2} V: ipin {pin_na:.1} nA, operating point {op_pin_na:.1} nA; irail {rail_na:.1} nA, operating point {op_rail_na:.1} nA");
+    assert!(op_rail_na > 0.0 && op_pin_na > op_rail_na);
+    assert!((pin_na / op_pin_na - 1.0).abs() < 0.01, "ipin {pin_na} nA against {op_pin_na} nA");
+    assert!((rail_na / op_rail_na - 1.0).abs() < 0.01, "irail {rail_na} nA against {op_rail_na} nA");
+    assert!(pin_na > 0.5 * peak_na, "{rail} V is far from the held peak of {peak_na} nA");
     std::fs::remove_dir_all(&work).ok();
 }
 
