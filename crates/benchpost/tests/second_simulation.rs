@@ -149,6 +149,31 @@ fn wellbias_leak_is_the_sum_of_its_devices() {
 }
 
 #[test]
+fn floatpulse_figures_match_a_finer_run_of_the_block() {
+    // The bench starts bus2 at 0 V, where the start subtraction of out_rise_mv counts for nothing, so we start it
+    // 10 mV below VSS. It settles through 100 kOhm within a nanosecond, long before the first edge.
+    let start = -0.01;
+    let work = work("floatpulse");
+    let (_, log) = run_bench_with(&work, "floatpulse", &format!(".ic v(bus2)={start}\n"));
+    let (vdd_mv, out_mv) = (figure(&log, "vdd_rise_mv"), figure(&log, "out_rise_mv"));
+
+    // An operating point cannot stand in for the transient here. The rise of bus2 is the displacement current of the
+    // VBIAS edge through the capacitance of Z to the NWell island, which 100 kOhm turns into about 5.5 mV at the end
+    // of the first edge, while an operating point at the rail's peak leaves bus2 near 15 nV. We re-run the block
+    // alone at a step of 0.5 ns instead, where the peak has converged (the bench's 2 ns step reads it 3 % high).
+    let (block, _) = run_case(&work, "floatpulse_block");
+    let table = Table::read(&block.join("floatpulse_block.dat"), "time", &["rail", "bus2"]).unwrap();
+    let peak = |name| table.column(name).unwrap().iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let (block_vdd_mv, block_out_mv) = (peak("rail") * 1e3, (peak("bus2") - start) * 1e3);
+
+    println!("vdd_rise_mv {vdd_mv:.4}, block alone {block_vdd_mv:.4} mV; out_rise_mv from {start} V {out_mv:.4}, block alone {block_out_mv:.4} mV");
+    assert!(block_vdd_mv > 0.0 && block_out_mv > -start * 1e3);
+    assert!((vdd_mv / block_vdd_mv - 1.0).abs() < 0.05, "vdd_rise_mv {vdd_mv} against {block_vdd_mv}");
+    assert!((out_mv / block_out_mv - 1.0).abs() < 0.05, "out_rise_mv {out_mv} against {block_out_mv}");
+    std::fs::remove_dir_all(&work).ok();
+}
+
+#[test]
 fn float_hold_sweep_matches_the_end_of_its_transient() {
     let work = work("floathold");
     let bench = run_bench(&work, "floathold");
