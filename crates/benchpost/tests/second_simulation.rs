@@ -34,13 +34,18 @@ fn netlist(folder: &Path) -> PathBuf {
 
 /// A bench deck as signoff runs it: its title, the models and conditions of tt at 25 C, the cells, then its body.
 fn run_bench(work: &Path, bench: &str) -> PathBuf {
+    run_bench_with(work, bench, "").0
+}
+
+/// As `run_bench`, with `extra` lines put in ahead of the body; returns the folder and the log.
+fn run_bench_with(work: &Path, bench: &str, extra: &str) -> (PathBuf, String) {
     let folder = work.join(bench);
     let cells = netlist(&folder);
     let deck = std::fs::read_to_string(repo().join(format!("benches/{bench}.sp"))).unwrap();
     let (title, body) = deck.split_once('\n').unwrap();
-    let text = format!("{title}\n.lib {} mos_tt\n.temp 25\n.param vdd=1.2\n.include {}\n{body}", models(), cells.display());
-    run_one(&Job { folder: folder.clone(), deck: text }, &pdk()).unwrap();
-    folder
+    let text = format!("{title}\n.lib {} mos_tt\n.temp 25\n.param vdd=1.2\n.include {}\n{extra}{body}", models(), cells.display());
+    let log = run_one(&Job { folder: folder.clone(), deck: text }, &pdk()).unwrap();
+    (folder, log)
 }
 
 /// A deck of tests/cases/benchpost/second on our schematics, run in its own folder.
@@ -98,6 +103,73 @@ fn backfeed_at_zero_rail_matches_powerdown_at_full_pin() {
     println!("powerdown at 1.2 V {pd_na:.4} nA, backfeed at rail 0 V {bf_na:.4} nA");
     assert!(pd_na > 0.0);
     assert!((bf_na / pd_na - 1.0).abs() < 0.01, "{bf_na} nA against {pd_na} nA");
+    std::fs::remove_dir_all(&work).ok();
+}
+
+#[test]
+fn backfeed_held_state_matches_an_operating_point() {
+    let work = work("backfeed_held");
+    let bench = run_bench(&work, "backfeed");
+    let (_, log) = run_case(&work, "backfeed_held_op");
+    let rail = figure(&log, "rail_voltage");
+    let (op_pin_na, op_rail_na) = (figure(&log, "pin_current") * 1e9, figure(&log, "rail_current") * 1e9);
+
+    // sweep point at the operating point's rail
+    let table = Table::read(&bench.join("bf_held_ipso_ebufn_fs_4.dat"), "v-sweep", &["ipin", "irail"]).unwrap();
+    let (volts, pin, into_rail) = (table.column("v-sweep").unwrap(), table.column("ipin").unwrap(), table.column("irail").unwrap());
+    let row = volts.iter().position(|v| (v - rail).abs() < 1e-6).unwrap_or_else(|| panic!("no sweep point at {rail} V"));
+    let (pin_na, rail_na) = (pin[row] * 1e9, into_rail[row] * 1e9);
+    let peak_na = pin.iter().copied().fold(f64::NEG_INFINITY, f64::max) * 1e9;
+
+    println!("backfeed held at rail {rail:.2} V: ipin {pin_na:.1} nA, operating point {op_pin_na:.1} nA; irail {rail_na:.1} nA, operating point {op_rail_na:.1} nA");
+    assert!(op_rail_na > 0.0 && op_pin_na > op_rail_na);
+    assert!((pin_na / op_pin_na - 1.0).abs() < 0.01, "ipin {pin_na} nA against {op_pin_na} nA");
+    assert!((rail_na / op_rail_na - 1.0).abs() < 0.01, "irail {rail_na} nA against {op_rail_na} nA");
+    assert!(pin_na > 0.5 * peak_na, "{rail} V is far from the held peak of {peak_na} nA");
+    std::fs::remove_dir_all(&work).ok();
+}
+
+#[test]
+fn wellbias_leak_is_the_sum_of_its_devices() {
+    let work = work("wellbias");
+    let (_, log) = run_bench_with(&work, "wellbias", "");
+    let figure_na = figure(&log, "vdd_leak_na");
+
+    // MB's channel carries nearly nine tenths of the current into VDD. The rest is gate current (of MK and MKN,
+    // whose gates are VDD, and of MB into its VDD diffusion) with a little junction leakage, so we add all three
+    // devices, where MB alone would read about 9 % low.
+    let (_, log) = run_case(&work, "wellbias_devices");
+    let parts_na: Vec<f64> = ["mb_current", "mk_current", "mkn_current"].iter().map(|name| figure(&log, name) * 1e9).collect();
+    let sum_na: f64 = parts_na.iter().sum();
+
+    println!("vdd_leak_na {figure_na:.5}, MB, MK and MKN alone {parts_na:.5?} nA, sum {sum_na:.5} nA");
+    assert!(parts_na.iter().all(|&part| part > 0.0));
+    assert!((figure_na / sum_na - 1.0).abs() < 0.01, "{figure_na} nA against {sum_na} nA");
+    std::fs::remove_dir_all(&work).ok();
+}
+
+#[test]
+fn floatpulse_figures_match_a_finer_run_of_the_block() {
+    // The bench starts bus2 at 0 V, where the start subtraction of out_rise_mv counts for nothing, so we start it
+    // 10 mV below VSS. It settles through 100 kOhm within a nanosecond, long before the first edge.
+    let start = -0.01;
+    let work = work("floatpulse");
+    let (_, log) = run_bench_with(&work, "floatpulse", &format!(".ic v(bus2)={start}\n"));
+    let (vdd_mv, out_mv) = (figure(&log, "vdd_rise_mv"), figure(&log, "out_rise_mv"));
+
+    // An operating point cannot stand in for the transient here. The rise of bus2 is the displacement current of the
+    // VBIAS edge through the capacitance of Z to the NWell island, which 100 kOhm turns into about 5.5 mV at the end
+    // of the first edge, while an operating point at the rail's peak leaves bus2 near 15 nV. We re-run the block
+    // alone at a step of 0.5 ns instead, where the peak has converged (the bench's 2 ns step reads it 3 % high).
+    let (block, _) = run_case(&work, "floatpulse_block");
+    let table = Table::read(&block.join("floatpulse_block.dat"), "time", &["rail", "bus2"]).unwrap();
+    let peak = |name| table.column(name).unwrap().iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let (block_vdd_mv, block_out_mv) = (peak("rail") * 1e3, (peak("bus2") - start) * 1e3);
+
+    println!("vdd_rise_mv {vdd_mv:.4}, block alone {block_vdd_mv:.4} mV; out_rise_mv from {start} V {out_mv:.4}, block alone {block_out_mv:.4} mV");
+    assert!(block_vdd_mv > 0.0 && block_out_mv > -start * 1e3);
+    assert!((vdd_mv / block_vdd_mv - 1.0).abs() < 0.05, "vdd_rise_mv {vdd_mv} against {block_vdd_mv}");
+    assert!((out_mv / block_out_mv - 1.0).abs() < 0.05, "out_rise_mv {out_mv} against {block_out_mv}");
     std::fs::remove_dir_all(&work).ok();
 }
 
