@@ -143,8 +143,19 @@ The figures that signoff does not judge against a second simulation of its own a
 crates/benchpost/tests/second_simulation.rs, at tt and 25 C on the schematics. The powerdown figure agrees with an
 operating point of the same circuit with the pin at 1.2 V, the backfeed dead-core sweep at a rail of 0 V agrees with
 the powerdown ramp at 1.2 V, the floathold crossing agrees with the end of its transient, and the floatremoval rail
-with the bus high settles within 2 mV of a stable zero of the net current of the same block with its rail swept. The
-floatpulse and wellbias figures are ngspice measures of the bench itself and have no second simulation.
+with the bus high settles within 2 mV of a stable zero of the net current of the same block with its rail swept.
+
+The held state of the backfeed sweep at a rail of 0.67 V, near its peak, agrees within 1% with an operating point of
+the same circuit, for the pin current and for the current into the rail, which the operating point takes as the pin
+current less the current through VSS. ``vdd_leak_na`` of wellbias agrees within 1% with the sum of the currents
+into VDD of MB, MK and MKN, each simulated alone with VDD at 0 V, VBIAS at 1.2 V and GB at VBIAS. MB's channel
+carries nearly nine tenths of it and the gate currents of MK and MKN most of the rest. ``vdd_rise_mv`` and
+``out_rise_mv`` of floatpulse agree within 5% with the peaks of the same block run alone at a 0.5 ns step and read
+from its waveforms. For that comparison the bench starts the second bit 10 mV below VSS, so that a lost start
+subtraction shows. This is a second run of the same circuit, not an independent model of it. A quasi-static check
+does not hold here, because the rise of the second bit is displacement current from the VBIAS edge through the
+capacitance of Z to the island, and the rail peaks at 2.8 mV against its 28.9 mV level with the bus held high. At
+the bench's 2 ns step the second bit's peak reads about 3% higher than at 0.5 ns.
 
 Results
 -------
