@@ -29,16 +29,16 @@ and VDD in every run. From the function, charz finds every transient that switch
 others and moves an output (combinational), turns it on (three_state_enable) or releases it (three_state_disable).
 For ipso_ebufn_fs_4 these are six cases:
 
-========= ============ ===================== ===========================
-Input     Other input  Arc                   Liberty table
-========= ============ ===================== ===========================
-A rises   TE_B = 0     combinational         cell_rise
-A falls   TE_B = 0     combinational         cell_fall
-TE_B falls A = 1       three_state_enable    cell_rise (Z to 1)
-TE_B falls A = 0       three_state_enable    cell_fall (Z to 0)
-TE_B rises A = 0       three_state_disable   cell_rise (0 to Z)
-TE_B rises A = 1       three_state_disable   cell_fall (1 to Z)
-========= ============ ===================== ===========================
+========== =========== =================== ==================
+Input      Other input Arc                 Liberty table
+========== =========== =================== ==================
+A rises    TE_B = 0    combinational       cell_rise
+A falls    TE_B = 0    combinational       cell_fall
+TE_B falls A = 1       three_state_enable  cell_rise (Z to 1)
+TE_B falls A = 0       three_state_enable  cell_fall (Z to 0)
+TE_B rises A = 0       three_state_disable cell_rise (0 to Z)
+TE_B rises A = 1       three_state_disable cell_fall (1 to Z)
+========== =========== =================== ==================
 
 One ngspice run covers every case of a cell at one point of the kit's 7 by 7 index (input slew 18.6 ps to
 2.507 ns, load 1 fF to 300 fF), each case as a transient of its own. One more run per cell and corner measures pin
