@@ -1,5 +1,6 @@
 //! charz: characterises cells on their extracted netlists and writes one Liberty file per corner.
 
+use cellgen::area::read_size;
 use charz::cell::{subckt_ports, Cell, KIT_PG_PINS, PG_PINS};
 use charz::deck::{self, LOADS_PF, SLEWS_NS};
 use charz::collect::{arcs_points, static_results};
@@ -61,24 +62,10 @@ fn parse_args() -> Result<Args, String> {
     Ok(a)
 }
 
-/// Cell area from the SIZE line of its MACRO in a LEF file.
+/// Cell area in um2 from the SIZE line of its MACRO in a LEF file.
 fn lef_area(path: &Path, cell: &str) -> Result<f64, String> {
-    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    let line = text
-        .lines()
-        .skip_while(|l| l.split_whitespace().collect::<Vec<_>>() != ["MACRO", cell])
-        .take_while(|l| l.split_whitespace().collect::<Vec<_>>() != ["END", cell])
-        .find(|l| l.trim_start().starts_with("SIZE "))
-        .ok_or(format!("{}: no SIZE in MACRO {cell}", path.display()))?;
-    let words: Vec<&str> = line.split_whitespace().collect();
-    match words.as_slice() {
-        ["SIZE", x, "BY", y, ";"] => {
-            let x: f64 = x.parse().map_err(|_| format!("{}: bad SIZE", path.display()))?;
-            let y: f64 = y.parse().map_err(|_| format!("{}: bad SIZE", path.display()))?;
-            Ok(x * y)
-        }
-        _ => Err(format!("{}: bad SIZE line \"{}\"", path.display(), line.trim())),
-    }
+    let size = read_size(path, cell)?;
+    Ok(size.width as f64 * size.height as f64 * 1e-6)
 }
 
 enum Kind {
