@@ -1,6 +1,19 @@
-* ipso_wellbias_1: VBIAS follows VDD through MB while VDD is up, MK and MKN turn MB off once VDD is lost
+* ipso_wellbias_1: VBIAS follows VDD through MB once the detector sees VDD above about 0.64 to 0.80 V; below it MB is off and MD discharges VDD
 .subckt ipso_wellbias_1 VBIAS VDD VSS
+* blocking device and its gate driver, powered from VBIAS
 MB VBIAS GB VDD VBIAS sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-MK GB VDD VBIAS VBIAS sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-MKN GB VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MK GB PG VBIAS VBIAS sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MKN GB PG VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+* PG inverter
+MGP PG PB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MGN PG PB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+* VDD detector
+MDU PB VDD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+MDH PB VDD GS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
+MDD GS GS GT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MDE GT GT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+* PB hold at power-up
+MC VSS PB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+* rail discharge
+MD VDD GB VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 m=1
 .ends ipso_wellbias_1
