@@ -18,9 +18,10 @@ fn models() -> String {
     pdk().join("libs.tech/ngspice/models/cornerMOSlv.lib").display().to_string()
 }
 
-/// Our schematics, with each kit transistor called as the subcircuit it is, and the kit's cells.
+/// Our schematics, with each kit transistor called as the subcircuit it is, the thick-oxide models, and the kit's cells.
 fn netlist(folder: &Path) -> PathBuf {
-    let mut text = String::new();
+    // thick-oxide devices of the bias cell
+    let mut text = format!(".lib {} mos_tt\n", pdk().join("libs.tech/ngspice/models/cornerMOShv.lib").display());
     for cell in ["ipso_wellbias_1", "ipso_ebufn_fs_4"] {
         let source = std::fs::read_to_string(repo().join(format!("cells/{cell}/{cell}.spice"))).unwrap();
         text += &devices_as_subcircuits(&source);
