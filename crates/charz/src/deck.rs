@@ -85,9 +85,11 @@ fn level(high: bool, vdd: f64) -> f64 {
 /// a pull whose conductance and target are sources of their own.
 fn header(title: &str, cell: &Cell, netlist: &Path, corner: &Corner, pdk: &Path) -> String {
     let mut d = String::new();
-    let models = pdk.join("libs.tech/ngspice/models/cornerMOSlv.lib");
     writeln!(d, "* {title}").unwrap();
-    writeln!(d, ".lib {} mos_{}", models.display(), corner.process).unwrap();
+    for models in ["cornerMOSlv.lib", "cornerMOShv.lib"] {
+        let path = pdk.join("libs.tech/ngspice/models").join(models);
+        writeln!(d, ".lib {} mos_{}", path.display(), corner.process).unwrap();
+    }
     writeln!(d, ".temp {}", corner.temp).unwrap();
     writeln!(d, ".include \"{}\"", netlist.display()).unwrap();
     let nodes: Vec<String> = cell.ports.iter().map(|p| node(p)).collect();
