@@ -7,7 +7,7 @@ row is a ``[[spec]]`` entry that ``signoff run signoff/ipso.toml`` judges on the
 at every corner of the specification (tt 1.20 V, ss 1.08 V and ff 1.32 V) and, for the power-down rows, at -40, 25
 and 125 C at each corner, because leakage is worst where the kit ships no Liberty (ff at 125 C).
 
-The limits of the first five rows are locked in signoff/ipso.limits.toml. The project adds the back-feed rows in
+The limits of the first five rows are locked in signoff/ipso.limits.toml. The project adds the rows after them in
 signoff/ipso.toml. A row that the design does not meet yet stays in signoff/pending with its measured values.
 
 Rows
@@ -49,6 +49,32 @@ Rows
      - 100 nA
      - all, -40 to 125 C
      - ipso_wellbias_1 must isolate VBIAS from a dead VDD. A cell without its keeper MK draws 20 to 300 uA here.
+   * - pd_leak_mc
+     - powerdown.pin_leak_na
+     - 5 nA
+     - tt, 25 C, each of 30 mismatch samples
+     - pd_leak_typ must hold on every die, not only on the nominal one. The pin current is set by MP's off
+       current, which moves with its threshold, and the study's driver had 9 of 30 samples above 5 nA.
+   * - bias_live
+     - wellbias.bias_live_mv
+     - 10 mV
+     - all, -40 to 125 C
+     - Every p+ source in the island that sits at VDD (MP's source PS while MPS is on, and the NAND
+       pull-ups) is forward-biased into the well when VBIAS sags below a live VDD. 10 mV keeps them off and
+       shows that MB is on, because a bias cell whose detector never trips leaves VBIAS further below VDD at
+       eight of the nine points. The power-up case holds a cold detector to the same limit 1 us after the
+       ramp.
+   * - bias_quiescent_typ
+     - wellbias.bias_quiescent_na
+     - 10 nA
+     - tt, 25 C
+     - One bias cell serves a bus column, so its standby may be no more than about that of 30 kit three-state
+       buffers, one column's worth.
+   * - bias_quiescent
+     - wellbias.bias_quiescent_na
+     - 2000 nA
+     - all, -40 to 125 C
+     - The same, with the room of pd_leak_max.
    * - backfeed_typ
      - backfeed.pin_na
      - 10 nA
@@ -92,12 +118,42 @@ powerdown
     Each bus pin is ramped in turn from 0 V in 10 mV steps (a DC sweep) while the others stay at 0 V.
     ``pin_leak_na`` is the greatest pin current over every ramp, and a comment line names the cell and the pin
     voltage where it occurs. sg13g2_ebufn_2 on the same dead rail gets the same ramp and prints
-    ``kit_pin_leak_na``.
+    ``kit_pin_leak_na``. pd_leak_mc runs the same bench on 30 mismatch samples with fixed seeds at tt, 25 C.
 
 wellbias
-    VDD is held at 0 V and VBIAS is forced to 1.2 V. ``vdd_leak_na`` is the current from VBIAS into VDD at the
-    operating point. This bench also stands in for the logic and arcs checks of ipso_wellbias_1, which has no
-    signal pin.
+    With VDD dead, VDD is held at 0 V and VBIAS is forced to 1.2 V. ``vdd_leak_na`` is the current from VBIAS
+    into VDD at the operating point.
+
+    With VDD live at the corner's value, ipso_wellbias_1 feeds the island of one ipso_ebufn_fs_4. Four copies of
+    the pair are solved in one operating point, one for each state below, and each prints VDD less VBIAS.
+
+    ============================  ==========  =================  ===========
+    Figure                        TE_B        A                  Bus pin
+    ============================  ==========  =================  ===========
+    ``bias_en_low_mv``            0 V         0 V                0 V
+    ``bias_en_high_mv``           0 V         VDD                VDD
+    ``bias_dis_low_mv``           VDD         0 V                0 V
+    ``bias_dis_high_mv``          VDD         0 V                VDD
+    ============================  ==========  =================  ===========
+
+    A fifth copy powers up. VDD ramps from 0 V to the corner's VDD in 1 us, with the bus pin and A at 0 V and
+    TE_B held at the corner's VDD by an always-on source, and the run lasts 20 us. ``bias_powerup_mv`` is the
+    greatest distance between VDD and VBIAS from 1 us after the ramp's end, which benchpost takes as the first
+    point where VDD reaches its final value. A comment line gives the time, counted from the ramp's end, at
+    which VBIAS last stood more than 10 mV from VDD. ``bias_live_mv`` is the greatest distance of the five
+    cases, and a comment line names the case. The power-up case is there because the ramp couples the
+    detector's output PB upward, and a cold detector is slow to pull it back, so MB stays off and VBIAS trails
+    VDD. A copy of the cell without MC, the capacitor that holds PB low, stood 249 mV below VDD 1 us after the
+    ramp at ss, -40 C, and still 184 mV below at the end of the run.
+
+    ``bias_quiescent_na`` is the greatest current out of the bias cell's VSS over the four live states. The cell's
+    VSS has a source of its own, so the figure is the cell's own current. The leakage of the driver's island
+    comes from VDD through MB as well, but it belongs to the driver and is left out, so the figure does not
+    depend on how many drivers share the column.
+
+    ``vdd_leak_na``, ``bias_live_mv`` and ``bias_quiescent_na`` are listed in the bench's ``as_printed``, because
+    their honest values lie far below 1 mV or 1 nA. This bench also stands in for the logic and arcs checks of
+    ipso_wellbias_1, which has no signal pin.
 
 floatpulse
     The dead block is an open rail that starts at 0 V (``.ic``) with 10 pF and 1,000 sg13g2_inv_1 (inputs at VSS)
@@ -147,15 +203,29 @@ with the bus high settles within 2 mV of a stable zero of the net current of the
 
 The held state of the backfeed sweep at a rail of 0.67 V, near its peak, agrees within 1% with an operating point of
 the same circuit, for the pin current and for the current into the rail, which the operating point takes as the pin
-current less the current through VSS. ``vdd_leak_na`` of wellbias agrees within 1% with the sum of the currents
-into VDD of MB, MK and MKN, each simulated alone with VDD at 0 V, VBIAS at 1.2 V and GB at VBIAS. MB's channel
-carries nearly nine tenths of it and the gate currents of MK and MKN most of the rest. ``vdd_rise_mv`` and
+current less the current through VSS. ``vdd_rise_mv`` and
 ``out_rise_mv`` of floatpulse agree within 5% with the peaks of the same block run alone at a 0.5 ns step and read
 from its waveforms. For that comparison the bench starts the second bit 10 mV below VSS, so that a lost start
 subtraction shows. This is a second run of the same circuit, not an independent model of it. A quasi-static check
 does not hold here, because the rise of the second bit is displacement current from the VBIAS edge through the
 capacitance of Z to the island, and the rail peaks at 2.8 mV against its 28.9 mV level with the bus held high. At
 the bench's 2 ns step the second bit's peak reads about 3% higher than at 0.5 ns.
+
+The wellbias figures are compared in crates/benchpost/tests/wellbias_second.rs, also at tt and 25 C on the
+schematics, and each comparison also runs a broken copy that must disagree by more than 1%.
+
+- ``vdd_leak_na`` agrees within 1% with the sum of the currents into VDD of every device of ipso_wellbias_1
+  with a terminal on VDD (MB, MGP, MDU, MDH and MD), each simulated alone with VDD at 0 V, VBIAS at 1.2 V, GB at
+  VBIAS, PG at 18.8 mV (where the gate current of MK holds it) and PB and GS at 0 V. The gate current of MD
+  carries about 71% of it, MB 27% and MGP the rest. The broken copy is the sum without MD. The test also
+  checks that the deck holds every such device of the cell's schematic, with its model and sizes.
+- ``bias_quiescent_na`` agrees within 1% with an operating point of the bias cell alone, with VDD at 1.2 V
+  and VBIAS open. The broken copy reads the bias cell's VSS current with its sign turned.
+- The four operating-point parts of ``bias_live_mv`` agree within 1% with operating points of one bias cell
+  and one driver, altered through the four states, and ``bias_live_mv`` with the greatest of them. The broken
+  copy takes VBIAS less VDD. The power-up part is not compared with an operating point, because 20 us after
+  the start it still differs from the operating point of the same state by about a third (27 nV against
+  40 nV at tt, 25 C), and the test requires it to stay below the operating-point parts.
 
 Results
 -------
@@ -360,3 +430,99 @@ the whole sweep. None of the project's rows is met yet, and all four stand in si
    25 C and ff 125 C, with TE_B held high (left) and with TE_B and A at the rail (right). Drawn by ``make curves``
    from reports/backfeed.csv. The log axis cannot show a current at or below 0 nA, so the lines under the legend
    name each such run of points, with its rail voltages and its lowest value.
+
+The rows bias_live, bias_quiescent_typ, bias_quiescent and pd_leak_mc have no figures on extracted netlists yet,
+because the bias cell and driver that close the back-feed windows are still being drawn. The table below comes
+from ``signoff sim signoff/ipso.toml wellbias --corner CORNER --schematic`` at tt, ss and ff on the schematics of
+commit 241f4ce, read from run.log and post.log in each run folder. bias_live is given in uV (the bench prints
+mV), with the case that sets it, and the power-up column gives how long before the ramp's end VBIAS last stood
+more than 10 mV from VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 14 18 16 16 16
+
+   * - Corner
+     - Temp (C)
+     - bias_live (uV)
+     - Case
+     - Power-up (us before the end)
+     - bias_quiescent_na
+     - vdd_leak_na
+   * - tt
+     - -40
+     - 0.145
+     - power-up
+     - 0.43
+     - 0.0280
+     - 0.120
+   * - tt
+     - 25
+     - 0.0398
+     - enabled, bus low
+     - 0.535
+     - 0.198
+     - 0.276
+   * - tt
+     - 125
+     - 2.31
+     - power-up
+     - 0.771
+     - 13.8
+     - 5.30
+   * - ss
+     - -40
+     - 0.656
+     - power-up
+     - 0.23
+     - 0.0056
+     - 0.0311
+   * - ss
+     - 25
+     - 0.0129
+     - power-up
+     - 0.353
+     - 0.0226
+     - 0.0578
+   * - ss
+     - 125
+     - 1.19
+     - power-up
+     - 0.577
+     - 2.70
+     - 0.945
+   * - ff
+     - -40
+     - 0.0419
+     - enabled, bus low
+     - 0.578
+     - 0.166
+     - 0.738
+   * - ff
+     - 25
+     - 0.265
+     - power-up
+     - 0.698
+     - 1.78
+     - 1.99
+   * - ff
+     - 125
+     - 8.09
+     - power-up
+     - 0.291
+     - 84.3
+     - 29.7
+
+Every bias row is met at every point on the schematics. At tt -40 C, ss -40 C and ss 25 C the power-up part is
+ripple of the transient, of both signs, just after the judged window opens, while the operating points there lie
+at 11, 3 and 6 nV. Elsewhere it lies within 10% of the greatest operating point.
+
+``signoff sim signoff/ipso.toml powerdown --corner tt --schematic --samples 30`` gave 2.62 to 3.34 nA over the 30
+samples of pd_leak_mc (mean 2.91 nA, standard deviation 0.19 nA), against 2.88 nA without mismatch, so every
+sample is met.
+
+A copy of the bias cell without MDH (the planned fault detector_stuck) has nothing to pull PB down, so at the
+operating points PB sits at VDD and MB is off. It fails bias_live at eight of the nine points, with 126, 56.3 and
+16.0 mV at tt (-40, 25 and 125 C), 157, 75.7 and 180 mV at ss, and 105 and 243 mV at ff -40 C and 25 C. At
+ff 125 C it reads 8.53 mV and passes. The same copy draws 10.4 to 33.0 uA from the live VDD through MD, which
+fails bias_quiescent at every point.

@@ -8,6 +8,7 @@ pub mod pick;
 pub mod plot;
 pub mod powerdown;
 pub mod table;
+pub mod wellbias;
 
 /// Refuses a kit or cell named twice, which would count one run as two, and a name with a comma,
 /// which would split a row of backfeed.csv.

@@ -1,13 +1,14 @@
 //! benchpost: figures for the sign-off tool from what the ngspice power-down benches write.
 
 use benchpost::plot::{self, At};
-use benchpost::{backfeed, collect, float, powerdown};
+use benchpost::{backfeed, collect, float, powerdown, wellbias};
 use std::path::{Path, PathBuf};
 
 const USAGE: &str = "usage: benchpost powerdown --kit KIT CELL...
        benchpost backfeed --kit KIT CELL...
        benchpost floathold
        benchpost floatremoval
+       benchpost wellbias
        benchpost collect DIR OUT
        benchpost plot CSV SVG --at CORNER:TEMP... [--cell NAME]";
 
@@ -98,6 +99,7 @@ fn run() -> Result<String, String> {
             no_arguments(rest)?;
             float::floatremoval(&signoff_dir()?)
         }
+        "wellbias" => no_arguments(rest).and_then(|_| wellbias::wellbias(&signoff_dir()?)),
         "collect" => {
             let [dir, out] = rest else { return Err(USAGE.into()) };
             let text = collect::collect(Path::new(dir))?;

@@ -130,25 +130,6 @@ fn backfeed_held_state_matches_an_operating_point() {
 }
 
 #[test]
-fn wellbias_leak_is_the_sum_of_its_devices() {
-    let work = work("wellbias");
-    let (_, log) = run_bench_with(&work, "wellbias", "");
-    let figure_na = figure(&log, "vdd_leak_na");
-
-    // MB's channel carries nearly nine tenths of the current into VDD. The rest is gate current (of MK and MKN,
-    // whose gates are VDD, and of MB into its VDD diffusion) with a little junction leakage, so we add all three
-    // devices, where MB alone would read about 9 % low.
-    let (_, log) = run_case(&work, "wellbias_devices");
-    let parts_na: Vec<f64> = ["mb_current", "mk_current", "mkn_current"].iter().map(|name| figure(&log, name) * 1e9).collect();
-    let sum_na: f64 = parts_na.iter().sum();
-
-    println!("vdd_leak_na {figure_na:.5}, MB, MK and MKN alone {parts_na:.5?} nA, sum {sum_na:.5} nA");
-    assert!(parts_na.iter().all(|&part| part > 0.0));
-    assert!((figure_na / sum_na - 1.0).abs() < 0.01, "{figure_na} nA against {sum_na} nA");
-    std::fs::remove_dir_all(&work).ok();
-}
-
-#[test]
 fn floatpulse_figures_match_a_finer_run_of_the_block() {
     // The bench starts bus2 at 0 V, where the start subtraction of out_rise_mv counts for nothing, so we start it
     // 10 mV below VSS. It settles through 100 kOhm within a nanosecond, long before the first edge.
