@@ -36,7 +36,7 @@ vbus1_kit bus1_kit 0 pulse(0 {max(1.2, vdd)} 1u 20n 20n 1u 2.04u 5)
 rbus2_kit bus2_kit 0 100k
 
 .control
-tran 2n 12u
+tran 1n 12u
 
 meas tran vdd_peak max v(rail)
 meas tran out_start find v(bus2) at=0

@@ -142,7 +142,8 @@ fn floatpulse_figures_match_a_finer_run_of_the_block() {
     // An operating point cannot stand in for the transient here. The rise of bus2 is the displacement current of the
     // VBIAS edge through the capacitance of Z to the NWell island, which 100 kOhm turns into about 5.5 mV at the end
     // of the first edge, while an operating point at the rail's peak leaves bus2 near 15 nV. We re-run the block
-    // alone at a step of 0.5 ns instead, where the peak has converged (the bench's 2 ns step reads it 3 % high).
+    // alone at a step of 0.5 ns instead. The bench's 1 ns step reads the bus2 peak about 4 % low at tt 25 C, and
+    // its former 2 ns step read it 8 % low on the present driver.
     let (block, _) = run_case(&work, "floatpulse_block");
     let table = Table::read(&block.join("floatpulse_block.dat"), "time", &["rail", "bus2"]).unwrap();
     let peak = |name| table.column(name).unwrap().iter().copied().fold(f64::NEG_INFINITY, f64::max);
