@@ -209,7 +209,8 @@ from its waveforms. For that comparison the bench starts the second bit 10 mV be
 subtraction shows. This is a second run of the same circuit, not an independent model of it. A quasi-static check
 does not hold here, because the rise of the second bit is displacement current from the VBIAS edge through the
 capacitance of Z to the island, and the rail peaks at 2.8 mV against its 28.9 mV level with the bus held high. At
-the bench's 2 ns step the second bit's peak reads about 3% higher than at 0.5 ns.
+the bench's 1 ns step the second bit's peak reads about 4% lower than at 0.5 ns on the schematic at tt 25 C, and
+the former 2 ns step read it 8% lower.
 
 The wellbias figures are compared in crates/benchpost/tests/wellbias_second.rs, also at tt and 25 C on the
 schematics, and each comparison also runs a broken copy that must disagree by more than 1%.
