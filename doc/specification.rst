@@ -360,3 +360,208 @@ the whole sweep. None of the project's rows is met yet, and all four stand in si
    25 C and ff 125 C, with TE_B held high (left) and with TE_B and A at the rail (right). Drawn by ``make curves``
    from reports/backfeed.csv. The log axis cannot show a current at or below 0 nA, so the lines under the legend
    name each such run of points, with its rail voltages and its lowest value.
+
+Live edges
+----------
+
+The rows above hold a dead block. The edges bench holds the live driver at its edges, where the back-feed
+circuit adds three things that the kit's sg13g2_ebufn_4 does not have: MPS cuts the pull-up at the TE_B edge
+itself, GP and K float while the driver is disabled, and the enable path runs through EN, the NAND pre-driver and
+the pass gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 10 16 40
+
+   * - Row
+     - Bench and figure
+     - Limit
+     - Corners
+     - Reason
+   * - enable_glitch
+     - edges.glitch_mv
+     - 50 mV
+     - all, -40 to 125 C
+     - A bus held low must stay low when our driver takes it with A low, however long the driver sat disabled.
+       sg13g2_ebufn_4 shows 21 to 29 mV at the same edge from its TE_B coupling, and 50 mV stays an order below
+       the switching point of any receiver on the bus.
+   * - enable_crowbar
+     - edges.crowbar_fc
+     - 10 fC
+     - all, -40 to 125 C
+     - A drifted enable edge may cost at most 10 fC more than a clean one, less than one whole enable edge of
+       sg13g2_ebufn_4 (13 to 18 fC of supply charge in the same bench).
+   * - bus_push
+     - edges.push_ratio
+     - 1.0
+     - tt, ss, ff
+     - A disabled driver may push the bus no further past VDD than sg13g2_ebufn_4 does in the same bench, where
+       A toggling while it is disabled couples through its data PMOS.
+
+The bench puts each driver on its own supply and 39 fF, with inputs of 18.6 ps slew (20 to 80 %), and prints
+the delays at the 50 % points for both cells: ``a_rise_ps``, ``a_fall_ps``, ``en_rise_ps`` (TE_B falling with A
+high), ``en_fall_ps`` (TE_B falling with A low), and ``dis_high_ps`` and ``dis_low_ps``, the time from the TE_B
+edge until the current of a copy whose Z is held at VDD/2 has fallen to a tenth. The kit's figures carry
+``kit_``. No row judges a delay; the Liberty files carry them.
+
+``push_mv`` is the highest Z above VDD from the disable edge with A high until the next enable, while A toggles.
+``kit_push_mv`` is the same for sg13g2_ebufn_4, and ``push_ratio`` is the first over the second.
+
+For the enable edge with A low, the transient starts from the operating point with TE_B high, which is the
+state after an unbounded disabled hold. One copy holds the bus high there and sees it pulled low 1 ns before the
+edge, one holds it low, and a third is disabled only 10 ns before the edge, so its GP and K have not moved. Each
+bus is released 0.1 ns before the edge. ``glitch_mv`` is the higher bus peak of the two held copies, and
+``crowbar_fc`` is the greater supply charge of the two over the edge (21.9 to 25 ns) less that of the clean copy.
+
+GP does not drift. While the driver is disabled, MTN and MKN are off, and K floats. It settles where the gate
+current of MTP (whose channel sits at ND = VDD) balances the off current of MKN and the gate current of MENK, and
+with the bus high also the off current of MKP from Z. At tt, 25 C that is 0.38 V with the bus low and 0.60 V
+with the bus high, reached in about 0.2 ms, and 0.85 to 1.09 V with the bus high at 125 C. MTP stays on throughout
+and holds GP at ND. The bus high is the worse case: K sits high, so MTP is weak, and when the bus then falls, Z
+couples GP down through MP by 0.2 to 0.3 V (to 0.80 V at ss, 125 C), and MTP takes time to restore it (0.5 ns at tt, 25 C, 0.6 us at ss, 125 C). An enable edge in that window is what the held-high copy sees.
+
+The figures are compared with a second run of the same circuit in crates/benchpost/tests/edges.rs, at tt,
+25 C on the schematics. Delays, push, glitch and crowbar charge are read again from the waveforms (within 1 %
+for the delays, 2 % for the levels and 5 % for the charge), and the enable delays differ by more than 10 %, so a
+swapped edge shows. The push is the gate charge of MP shared between Z and PS, so doubling the load to 78 fF
+must take it to between 0.45 and 0.65 of its value (0.58 in the run). K after a 1 s transient from a fresh
+disable with the bus high agrees within 10 mV with the operating point that the bench starts from.
+
+Results on the schematics, from ``signoff sim signoff/ipso.toml edges --corner C --schematic`` at each corner,
+before (the driver of the third study) and after the sizing below. Delays in ps, levels in mV, charge in fC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12 12 12
+
+   * - Figure
+     - tt before
+     - tt after
+     - tt kit
+     - ss before
+     - ss after
+     - ss kit
+     - ff before
+     - ff after
+     - ff kit
+   * - a_rise_ps
+     - 179
+     - 130
+     - 125
+     - 277
+     - 197
+     - 193
+     - 123
+     - 89.9
+     - 84.8
+   * - a_fall_ps
+     - 121
+     - 123
+     - 122
+     - 190
+     - 193
+     - 188
+     - 82.4
+     - 83.8
+     - 84.2
+   * - en_rise_ps
+     - 236
+     - 177
+     - 94.4
+     - 364
+     - 270
+     - 141
+     - 160
+     - 121
+     - 63.4
+   * - en_fall_ps
+     - 132
+     - 132
+     - 110
+     - 204
+     - 206
+     - 170
+     - 88
+     - 88.1
+     - 76.3
+   * - dis_high_ps
+     - 25.9
+     - 38.7
+     - 24.9
+     - 38.8
+     - 57.5
+     - 36.5
+     - 18.2
+     - 27
+     - 18.2
+   * - dis_low_ps
+     - 38.1
+     - 38.1
+     - 42.7
+     - 56.4
+     - 56.1
+     - 63
+     - 29.2
+     - 29.2
+     - 32.2
+   * - push_mv
+     - 231
+     - 249
+     - 153
+     - 194
+     - 210
+     - 126
+     - 271
+     - 287
+     - 182
+   * - push_ratio
+     - 1.52
+     - 1.63
+     - n/a
+     - 1.54
+     - 1.67
+     - n/a
+     - 1.49
+     - 1.58
+     - n/a
+   * - glitch_mv
+     - 21.3
+     - 22.6
+     - 24.8
+     - 19.8
+     - 21.2
+     - 21.2
+     - 24.4
+     - 25.7
+     - 28.7
+   * - crowbar_fc
+     - 3.12
+     - 3.44
+     - n/a
+     - 5.77
+     - 5.72
+     - n/a
+     - 3.11
+     - 3.49
+     - n/a
+
+The before figures are the same deck run with ngspice on the third study's driver. The after figures are those
+of the signoff runs. They meet enable_glitch and enable_crowbar at all nine points (20.5 to 27.9 mV and 3.19 to
+6.69 fC, the highest at ff, 125 C), and bus_push stands in signoff/pending.
+
+The sizing that won back the delay widens MPS from 4.8 to 9.6 um (8 fingers), the NAND pull-downs MNAN and MNEN
+from 1.1 to 2.2 um, the pass NMOS MTN from 1 to 2 um and MENP from 0.8 to 1.6 um. MP keeps its 4.8 um at
+L = 0.18 um, because its off current sets pd_leak_typ. On the schematics pd_leak_typ moved from 2.88 to 2.89 nA
+and backfeed_typ from 3.35 to 3.79 nA at tt. The A to Z rise now lies within 5 % of sg13g2_ebufn_4 at every
+corner. The enable is still 1.9 times the kit's, because it runs through EN, ND and the pass gate before MP
+turns on, where the kit only switches its series PMOS. The disable with A high slowed from 26 to 39 ps at tt,
+because the wider MPS needs more of the TE_B edge before its current falls to a tenth.
+
+The push past VDD comes from the order of the disable edge. MPS turns off with TE_B itself, while GP still sits at
+0 V. GP rises only after EN has fallen and ND has risen, and by then MTN (gated by EN) is already off, so MTP
+alone drives it, with K floating and pulled up with it, and GP takes about 0.4 ns at tt. The gate charge of MP
+(about 13 fC) then has nowhere to go but Z and PS, which are floating, and the 39 fF bus ends 249 mV above VDD
+with PS higher still (1.48 V at tt before the sizing). The kit never swings its data PMOS gate at the disable
+edge, so it pushes only 47 mV there, and its 153 mV comes from A falling while it is disabled. A study with MPS
+moved between MP and Z, in the island, cut the push to 91 mV at tt (ratio 0.59) at a cost of 17 ps of A to Z
+rise and 4.8 um more PMOS in the island. That change is not made.

@@ -1,7 +1,7 @@
 * ipso_ebufn_fs_4: fail-safe three-state buffer, Z = A while TE_B is low, output PMOS in the VBIAS island
 .subckt ipso_ebufn_fs_4 A TE_B Z VBIAS VDD VSS
 * EN inverter
-MENP EN TE_B VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+MENP EN TE_B VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
 MENN EN TE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * EN clamp
 * K sits at Z only while the rail is dead, so this pulls EN to VSS there and shuts MTN and MKN.
@@ -10,20 +10,20 @@ MENK EN K VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 m=1
 * NAND pre-driver
 MNAP ND A VDD VBIAS sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 MNEP ND EN VDD VBIAS sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-MNAN ND A NS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 m=1
-MNEN NS EN VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 m=1
+MNAN ND A NS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 m=1
+MNEN NS EN VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 m=1
 * NOR pre-driver
 MRTP RS TE_B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 MRAP GN A RS VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 MRAN GN A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MRTN GN TE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * pass gate and K generator
-MTN GP EN ND VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+MTN GP EN ND VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 MTP GP K ND VBIAS sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 MKN K EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MKP K VDD Z VBIAS sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 * output stage
-MPS PS TE_B VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 m=1
+MPS PS TE_B VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=8 m=1
 MP Z GP PS VBIAS sg13_lv_pmos w=4.8u l=0.18u ng=4 m=1
 MN Z GN VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
 * gate keeper
