@@ -1,7 +1,10 @@
 floatremoval bench
-* The supply of a live block is removed at time 0, leaving its rail open at the corner's
-* VDD, with TE_B held high by an always-on source. Two copies of the block run side by
-* side, one with the bus bit held high and one with it low, each until its rail settles.
+* The supply of a live block is removed while TE_B is held high by an always-on source. Two
+* copies of the floatpulse block run side by side, one with the bus bit held high and one
+* with it low. Each rail is first driven and swept from VDD down to -20 mV in 1 mV steps for
+* the net current into it, whose highest stable zero is where the rail settles. A transient
+* from VDD with the rail left open then confirms it where it settles.
+.csparam vtop = {vdd}
 
 * bus high
 crail_high rail_high 0 10p
@@ -28,21 +31,37 @@ rbus2_low bus2_low 0 100k
 * always-on TE_B
 vteb teb 0 {vdd}
 
+* rail sources for the sweeps, opened for the transient
+vrail_high drive_high 0 0
+rdrive_high drive_high rail_high 1m
+vrail_low drive_low 0 0
+rdrive_low drive_low rail_low 1m
 .ic v(rail_high)={vdd} v(rail_low)={vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* Settled when each rail moves less than 1 mV over the last three quarters of the run.
-* The run is lengthened fourfold until then, at most twelve times.
+* The sweeps run downwards, the way the rail decays, and go 20 mV below 0 V because a rail
+* with the bus high can settle a few uV below VSS.
+dc vrail_high $&vtop -0.02 -0.001
+let inflow = i(vrail_high)
+wrdata removal_sweep_high.dat inflow
+dc vrail_low $&vtop -0.02 -0.001
+let inflow = i(vrail_low)
+wrdata removal_sweep_low.dat inflow
+
+* A rail that snaps down within a long step stops the run with "timestep too small", so the
+* step is held to 2 us. Settled when each rail moves less than 1 mV over the last three
+* quarters of a run, which is lengthened fourfold from 100 us, at most six times.
+alter rdrive_high 1e18
+alter rdrive_low 1e18
 setplot const
 let tstop = 1e-4
 let count = 0
-setplot
-while count < 12
+while count < 6
   let tstep = tstop / 500
-  tran $&tstep $&tstop
+  tran $&tstep $&tstop 0 2u
   let tquarter = tstop / 4
   meas tran vquarter_high find v(rail_high) at=$&tquarter
   meas tran vquarter_low find v(rail_low) at=$&tquarter

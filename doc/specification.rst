@@ -81,7 +81,9 @@ Every bench is a plain ngspice deck in benches/. signoff supplies the models of 
 ``vdd`` and the extracted cells, including the kit's sg13g2_ebufn_2 and sg13g2_inv_1. The decks that sweep write
 their curves with ``wrdata``, and ``benchpost`` (crates/benchpost), run by signoff after the deck, picks the
 figures from them. It exits with an error, and so prints no figure, when a file is missing or garbled, a sweep has
-no crossing or a transient has not settled.
+no crossing or a transient has not settled. A figure that is honestly below 1 in its row's unit (nA or mV) is
+printed in that unit, and its bench lists it in ``as_printed`` so that signoff does not take it for a value that
+lost its unit prefix.
 
 The bus is driven at 1.2 V in the locked benches. At ff the live block that drives the bus runs at 1.32 V, so the
 powerdown ramp, the wellbias bias and the floatpulse pulses go to 1.2 V or to the corner's VDD, whichever is
@@ -107,6 +109,7 @@ floatpulse
     first bus bit gets five pulses (20 ns edges, 1 us high, 1 us low), and the second is held by 100 kOhm to VSS.
     ``vdd_rise_mv`` is the highest rail voltage and ``out_rise_mv`` the largest rise of the second bit over the
     12 us run. The same block built with sg13g2_ebufn_2 prints ``kit_vdd_rise_mv`` and ``kit_out_rise_mv``.
+    ``vdd_rise_mv`` can honestly read below 1 mV and is listed in ``as_printed``.
 
 floathold
     The floatpulse block with the first bit held at VDD. The rail is first swept from 0 V to VDD in 1 mV steps, and
@@ -117,33 +120,87 @@ floathold
     three quarters of a run (at most twelve runs). ``float_hold_mv`` is the crossing, and ``float_hold_tran_mv`` the end of the
     transient. If they lie more than 10 mV apart, the run prints neither. The sweep steps by 1 mV because a node of
     the bias cell (GB) flips partway up the sweep, and a coarser step jumped over a crossing next to it at ff,
-    -40 C.
+    -40 C. ``float_hold_mv`` can honestly read below 1 mV and is listed in ``as_printed``.
 
 backfeed
     One bus pin is held at VDD while the dead rail is swept in 10 mV steps, for every bus cell in turn, with
-    ipso_wellbias_1 on the same rail, in two control states. In the held state TE_B is held at VDD by an always-on
-    source and A is at 0 V, and the rail runs from 0 V to VDD. In the dead-core state TE_B and A are tied to the
-    rail, and the rail runs from 0 V to 0.4 V, because above about Z less a PMOS threshold such a core is an
-    enabled driver on a low supply, which only the rule of use can prevent. For each state the bench prints the
-    greatest pin current (``pin_held_na``, ``pin_dead_na``) and the greatest current into the rail
-    (``rail_held_na``, ``rail_dead_na``), each with the rail voltage where it occurs on a comment line, and
-    ``pin_na``, the greater of the two pin currents. A greatest value on the last point of a sweep is named on its
-    comment line as a lower bound, because the curve may still rise past the end of the sweep. sg13g2_ebufn_2 gets the same sweeps (``kit_`` figures). The
-    curves of the library's cells go to backfeed.csv in the run folder, and ``make curves`` gathers the runs of the
-    last signoff run into reports/backfeed.csv and draws the figure below.
+    ipso_wellbias_1 on the same rail, in three control states.
+
+    .. list-table::
+       :header-rows: 1
+       :widths: 14 30 14 42
+
+       * - State
+         - TE_B
+         - A
+         - Rail
+       * - held
+         - VDD, from an always-on source
+         - 0 V
+         - 0 V up to VDD and back down to 0 V
+       * - dead
+         - the rail (a dead core, disabled)
+         - the rail
+         - 0 V up to 0.4 V
+       * - enabled
+         - 0 V (a dead core, enabled)
+         - the rail
+         - 0 V up to 0.4 V
+
+    The dead-core sweeps stop at 0.4 V, because above about Z less a PMOS threshold such a core is an enabled
+    driver on a low supply, which only the rule of use can prevent. The enabled state is the one that floathold
+    and floatpulse drive, and the one in which the gate keeper MPK fights the pass gate if EN is not pulled low.
+
+    The held state is swept back down so that a bias cell with hysteresis shows. In ngspice every point of a DC
+    sweep starts its Newton iteration from the solution of the point before, but each dc command starts from a
+    fresh operating point, so a second sweep from VDD down to 0 V would not carry the state of the first. The
+    bench therefore sweeps one source (vfold) from 0 V to twice VDD in a single dc command, and a behavioural source
+    folds it onto the rail as VDD - \|vfold - VDD\|. For example, at tt the point at vfold = 1.30 V is the rail
+    at 1.10 V on the way down, solved from the point at 1.11 V before it. Where a point does not converge from its
+    neighbour, ngspice falls back to a full operating point, and that point alone may lose the state.
+
+    For each state the bench prints the greatest pin current (``pin_held_na``, ``pin_dead_na``,
+    ``pin_enabled_na``) and the greatest current into the rail (``rail_held_na``, ``rail_dead_na``,
+    ``rail_enabled_na``), each followed by a comment line with the rail voltage and the direction of the sweep
+    where it occurs, and ``pin_na``, the greatest of the three pin currents. A greatest value on the last point of
+    a sweep (VDD on the way up, 0 V on the way down, 0.4 V in the dead-core states) is named on its comment line
+    as a lower bound, because the curve may still rise past the end of the sweep. sg13g2_ebufn_2 gets the same
+    sweeps (``kit_`` figures). The curves of the library's cells go to backfeed.csv in the run folder, a row per
+    point with its state and direction, and ``make curves`` gathers the runs of the last signoff run into
+    reports/backfeed.csv and draws the figure below, with the sweep down as a wide pale line under the sweep up.
+    ``pin_na`` can honestly read below 1 nA and is listed in ``as_printed``.
 
 floatremoval
-    Two copies of the floatpulse block start with the rail at VDD and open (``.ic``), which is a supply removed at
-    time 0, with TE_B of both drivers held at VDD by an always-on source and A from an inverter on the rail. In one copy the first
-    bit is held at VDD, in the other at 0 V. Both run until each rail moves less than 1 mV over the last three
-    quarters of a run, with the run lengthened fourfold from 100 us up to twelve times. ``rail_high_mv`` and
-    ``rail_low_mv`` are the settled rails, and ``removal_mv`` their difference.
+    Two copies of the floatpulse block have TE_B of both drivers held at VDD by an always-on source and A from an
+    inverter on the rail. In one copy the first bit is held at VDD, in the other at 0 V. Each rail is first driven
+    through 1 mOhm and swept from VDD down to -20 mV in 1 mV steps, and the net current into it (from the cells,
+    less what the rail model draws) is recorded. Where a rail settles after its supply is removed is the highest
+    stable zero of that current, the highest voltage at which it falls through zero as the rail rises.
+    ``rail_high_mv`` and ``rail_low_mv`` are these zeros and ``removal_mv`` is their difference. The sweep runs
+    downwards, the way the rail decays, and ends 20 mV below VSS because a rail with the bus high can settle a few
+    microvolts below it. A current that is still positive at VDD, or that never falls through zero, prints no
+    figure.
+
+    A transient then starts both rails at VDD with the sources opened, which is a supply removed at time 0. Its
+    time step is held to 2 us, because a rail that snaps down within one long step stopped the run with "timestep
+    too small". Each run is four times longer than the one before, from 100 us up to 102 ms, until both rails move
+    less than 1 mV over the last three quarters of a run. ``tran_high_mv`` and ``tran_low_mv`` are where the rails
+    ended, and ``tran_high_settled`` and ``tran_low_settled`` are 1 for a rail that settled and 0 for one that did
+    not, with a comment line for each. A settled rail confirms its zero, and one more than 10 mV from it voids the
+    run. An unsettled rail confirms nothing and voids nothing, because a rail that decays through pA of leakage
+    can take seconds to settle (the bus-low rail at ss, -40 C was still falling after 1.6 s in the schematic
+    study). ``removal_mv`` can honestly read below 1 mV and is listed in ``as_printed``.
 
 The figures that signoff does not judge against a second simulation of its own are compared in
 crates/benchpost/tests/second_simulation.rs, at tt and 25 C on the schematics. The powerdown figure agrees with an
 operating point of the same circuit with the pin at 1.2 V, the backfeed dead-core sweep at a rail of 0 V agrees with
 the powerdown ramp at 1.2 V, the floathold crossing agrees with the end of its transient, and the floatremoval rail
-with the bus high settles within 2 mV of a stable zero of the net current of the same block with its rail swept.
+with the bus high settles within 2 mV of a stable zero of the net current of the same block with its rail swept,
+whose highest stable zero is ``rail_high_mv``.
+
+The held backfeed sweep down agrees within 1% with the sweep up at rails of 0.1 V and 1.1 V, outside the window
+where the bias cell could show hysteresis, for the pin current and for the current into the rail. A broken copy of
+the bench, whose held bus pin hangs on vfold instead of VDD, fails that comparison.
 
 The held state of the backfeed sweep at a rail of 0.67 V, near its peak, agrees within 1% with an operating point of
 the same circuit, for the pin current and for the current into the rail, which the operating point takes as the pin

@@ -1,10 +1,11 @@
 //! An SVG figure of the backfeed currents of one cell against the rail voltage, from the collected CSV.
 
+use crate::backfeed::DIRECTIONS;
 use crate::collect::HEADER;
 use crate::format::significant;
 
 pub const DEFAULT_CELL: &str = "ipso_ebufn_fs_4";
-pub const PANELS: [(&str, &str); 2] = [("held", "TE_B held high"), ("dead", "TE_B and A at the rail")];
+pub const PANELS: [(&str, &str); 3] = [("held", "TE_B held high"), ("dead", "TE_B and A at the rail"), ("enabled", "TE_B at 0 V, A at the rail")];
 
 /// The current axis never reaches below this, in nA.
 pub const FLOOR_NA: f64 = 1e-3;
@@ -12,15 +13,19 @@ pub const FLOOR_NA: f64 = 1e-3;
 const COLOURS: [&str; 6] = ["#1f77b4", "#d62728", "#2ca02c", "#ff7f0e", "#9467bd", "#8c564b"];
 
 // page geometry
-const WIDTH: f64 = 900.0;
+const WIDTH: f64 = 1340.0;
 const HEIGHT: f64 = 450.0;
 const TOP: f64 = 40.0;
 const PLOT_WIDTH: f64 = 340.0;
 const PLOT_HEIGHT: f64 = 290.0;
-const LEFTS: [f64; 2] = [80.0, 520.0];
+const LEFTS: [f64; 3] = [80.0, 520.0, 960.0];
 const LINE_STEP: f64 = 22.0;
 const CURRENTS: [(&str, &str); 2] = [("pin", "current into the bus pin"), ("rail", "current into the rail")];
 const RAIL_DASH: &str = " stroke-dasharray=\"6 4\"";
+
+// The sweep down is drawn wide and pale under the sweep up, so a curve without hysteresis shows as one line with a halo.
+const DOWN_STYLE: &str = " stroke-width=\"5\" stroke-opacity=\"0.3\"";
+const UP_STYLE: &str = " stroke-width=\"1.5\"";
 
 /// One corner and temperature to draw, as `corner:temp` on the command line.
 #[derive(Clone, Debug, PartialEq)]
@@ -44,6 +49,7 @@ struct Row<'a> {
     corner: &'a str,
     temp: f64,
     state: &'a str,
+    direction: &'a str,
     cell: &'a str,
     rail_v: f64,
     pin: f64,
@@ -61,8 +67,8 @@ fn read_rows<'a>(csv: &'a str, source: &str) -> Result<Vec<Row<'a>>, String> {
     let mut rows = Vec::new();
     for (i, line) in lines {
         let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != 7 {
-            return Err(fail(format!("line {}: {} fields where the header names 7", i + 1, fields.len())));
+        if fields.len() != 8 {
+            return Err(fail(format!("line {}: {} fields where the header names 8", i + 1, fields.len())));
         }
         let number = |k: usize| -> Result<f64, String> {
             match fields[k].parse::<f64>() {
@@ -74,10 +80,11 @@ fn read_rows<'a>(csv: &'a str, source: &str) -> Result<Vec<Row<'a>>, String> {
             corner: fields[0],
             temp: number(1)?,
             state: fields[2],
-            cell: fields[3],
-            rail_v: number(4)?,
-            pin: number(5)?,
-            rail: number(6)?,
+            direction: fields[3],
+            cell: fields[4],
+            rail_v: number(5)?,
+            pin: number(6)?,
+            rail: number(7)?,
         });
     }
     Ok(rows)
@@ -293,7 +300,7 @@ pub fn plot(csv: &str, source: &str, ats: &[At], cell: &str) -> Result<String, S
         }
     }
 
-    // curves as (rail voltage, pin nA, rail nA), per point and panel
+    // curves as (rail voltage, pin nA, rail nA), per point, panel and direction
     let rows = read_rows(csv, source)?;
     if !rows.iter().any(|r| r.cell == cell) {
         return Err(format!("{source}: no cell {cell}"));
@@ -305,15 +312,22 @@ pub fn plot(csv: &str, source: &str, ats: &[At], cell: &str) -> Result<String, S
         }
         let mut per_panel = Vec::new();
         for (state, _) in PANELS {
-            let points: Vec<(f64, f64, f64)> = rows
-                .iter()
-                .filter(|r| r.corner == at.corner && r.temp == at.value && r.cell == cell && r.state == state)
-                .map(|r| (r.rail_v, r.pin, r.rail))
-                .collect();
-            if points.is_empty() {
-                return Err(format!("{source}: no {state} rows of {cell} at {} {} °C", at.corner, at.temp));
+            let mut per_direction = Vec::new();
+            for direction in DIRECTIONS {
+                let points: Vec<(f64, f64, f64)> = rows
+                    .iter()
+                    .filter(|r| r.corner == at.corner && r.temp == at.value && r.cell == cell && r.state == state && r.direction == direction)
+                    .map(|r| (r.rail_v, r.pin, r.rail))
+                    .collect();
+                let needed = direction == "up" || state == "held";
+                if points.is_empty() && needed {
+                    return Err(format!("{source}: no {state} rows of {cell} swept {direction} at {} {} °C", at.corner, at.temp));
+                }
+                if !points.is_empty() {
+                    per_direction.push((direction, points));
+                }
             }
-            per_panel.push(points);
+            per_panel.push(per_direction);
         }
         curves.push(per_panel);
     }
@@ -321,23 +335,25 @@ pub fn plot(csv: &str, source: &str, ats: &[At], cell: &str) -> Result<String, S
     // current axis shared, rail axis per panel (the dead-core sweep stops at 0.4 V)
     let mut x_ends = Vec::new();
     for p in 0..PANELS.len() {
-        let x_end = curves.iter().flat_map(|c| &c[p]).map(|q| q.0).fold(f64::NEG_INFINITY, f64::max);
+        let x_end = curves.iter().flat_map(|c| &c[p]).flat_map(|d| &d.1).map(|q| q.0).fold(f64::NEG_INFINITY, f64::max);
         if x_end <= 0.0 {
             return Err(format!("{source}: the rail voltage of {cell} never rises above 0 V in the {} sweep", PANELS[p].0));
         }
         x_ends.push(x_end);
     }
-    let all = curves.iter().flatten().flatten();
+    let all = curves.iter().flatten().flatten().flat_map(|d| &d.1);
     let axes = Axes::fit(x_ends[0], all.flat_map(|p| [p.1, p.2])).ok_or(format!("{source}: no positive current of {cell} to plot"))?;
 
     // A log axis cannot show a current at or below zero. Such points leave a gap in the curve, and a line under the legend names them.
     let mut notes = Vec::new();
     for (p, (_, title)) in PANELS.iter().enumerate() {
         for (k, at) in ats.iter().enumerate() {
-            for (what, name) in CURRENTS {
-                let points: Vec<(f64, f64)> = curves[k][p].iter().map(|q| (q.0, if what == "pin" { q.1 } else { q.2 })).collect();
-                if let Some(text) = not_drawn(&points) {
-                    notes.push((k, what, format!("{}, {} °C, {title}: {name} {text}", at.corner, at.temp)));
+            for (direction, points) in &curves[k][p] {
+                for (what, name) in CURRENTS {
+                    let points: Vec<(f64, f64)> = points.iter().map(|q| (q.0, if what == "pin" { q.1 } else { q.2 })).collect();
+                    if let Some(text) = not_drawn(&points) {
+                        notes.push((k, what, *direction, format!("{}, {} °C, {title}, sweep {direction}: {name} {text}", at.corner, at.temp)));
+                    }
                 }
             }
         }
@@ -367,22 +383,24 @@ pub fn plot(csv: &str, source: &str, ats: &[At], cell: &str) -> Result<String, S
     }
     out.push_str("</defs>\n");
 
-    // panels with one solid pin and one dashed rail curve per point
+    // panels with one solid pin and one dashed rail curve per point and direction, the sweep down first
     for (p, ((state, title), left)) in PANELS.iter().zip(LEFTS).enumerate() {
         let axes = Axes { x_end: x_ends[p], ..axes };
         panel(&mut out, &axes, left, state, title);
         for (k, at) in ats.iter().enumerate() {
-            let points = &curves[k][p];
-            let pin: Vec<(f64, f64)> = points.iter().map(|q| (q.0, q.1)).collect();
-            let rail: Vec<(f64, f64)> = points.iter().map(|q| (q.0, q.2)).collect();
-            for (what, data, dash) in [("pin", pin, ""), ("rail", rail, RAIL_DASH)] {
-                out.push_str(&format!(
-                    "<path id=\"{state}-{what}-{k}\" d=\"{}\" fill=\"none\" stroke=\"{}\" stroke-width=\"1.5\"{dash} clip-path=\"url(#clip-{state})\"><title>{} {} °C {what}</title></path>\n",
-                    path_data(&axes, left, &data),
-                    COLOURS[k],
-                    escape(&at.corner),
-                    escape(&at.temp)
-                ));
+            for (direction, points) in curves[k][p].iter().rev() {
+                let style = if *direction == "down" { DOWN_STYLE } else { UP_STYLE };
+                let pin: Vec<(f64, f64)> = points.iter().map(|q| (q.0, q.1)).collect();
+                let rail: Vec<(f64, f64)> = points.iter().map(|q| (q.0, q.2)).collect();
+                for (what, data, dash) in [("pin", pin, ""), ("rail", rail, RAIL_DASH)] {
+                    out.push_str(&format!(
+                        "<path id=\"{state}-{direction}-{what}-{k}\" d=\"{}\" fill=\"none\" stroke=\"{}\"{style}{dash} clip-path=\"url(#clip-{state})\"><title>{} {} °C {what}, sweep {direction}</title></path>\n",
+                        path_data(&axes, left, &data),
+                        COLOURS[k],
+                        escape(&at.corner),
+                        escape(&at.temp)
+                    ));
+                }
             }
         }
         out.push_str("</g>\n");
@@ -404,9 +422,10 @@ pub fn plot(csv: &str, source: &str, ats: &[At], cell: &str) -> Result<String, S
     }
     y += LINE_STEP;
     x = LEFTS[0];
-    for ((_, what), dash) in CURRENTS.iter().zip(["", RAIL_DASH]) {
+    let samples = [(CURRENTS[0].1, UP_STYLE, ""), (CURRENTS[1].1, UP_STYLE, RAIL_DASH), ("sweep down", DOWN_STYLE, "")];
+    for (what, style, dash) in samples {
         out.push_str(&format!(
-            "<line x1=\"{}\" y1=\"{y}\" x2=\"{}\" y2=\"{y}\" stroke=\"black\" stroke-width=\"1.5\"{dash}/>\n",
+            "<line x1=\"{}\" y1=\"{y}\" x2=\"{}\" y2=\"{y}\" stroke=\"black\"{style}{dash}/>\n",
             num(x),
             num(x + 24.0),
             y = num(y)
@@ -417,11 +436,12 @@ pub fn plot(csv: &str, source: &str, ats: &[At], cell: &str) -> Result<String, S
     out.push_str(&format!("<text x=\"{}\" y=\"{}\">{}</text>\n", num(x), num(y + 4.0), escape(cell)));
 
     // points not drawn, each after a sample of its curve
-    for (k, what, text) in &notes {
+    for (k, what, direction, text) in &notes {
         y += LINE_STEP;
         let dash = if *what == "pin" { "" } else { RAIL_DASH };
+        let style = if *direction == "down" { DOWN_STYLE } else { UP_STYLE };
         out.push_str(&format!(
-            "<line x1=\"{}\" y1=\"{y}\" x2=\"{}\" y2=\"{y}\" stroke=\"{}\" stroke-width=\"1.5\"{dash}/>\n",
+            "<line x1=\"{}\" y1=\"{y}\" x2=\"{}\" y2=\"{y}\" stroke=\"{}\"{style}{dash}/>\n",
             num(LEFTS[0]),
             num(LEFTS[0] + 24.0),
             COLOURS[*k],

@@ -1,6 +1,7 @@
 //! The bench figures against simulations of their own, on the schematics at tt, 25 C.
 
-use benchpost::float::{floathold, settled_rail};
+use benchpost::backfeed::{read_state, Sweep};
+use benchpost::float::{floathold, floatremoval, settled_rail};
 use benchpost::powerdown::powerdown;
 use benchpost::table::Table;
 use charz::run::{devices_as_subcircuits, run_one, Job};
@@ -39,9 +40,14 @@ fn run_bench(work: &Path, bench: &str) -> PathBuf {
 
 /// As `run_bench`, with `extra` lines put in ahead of the body; returns the folder and the log.
 fn run_bench_with(work: &Path, bench: &str, extra: &str) -> (PathBuf, String) {
-    let folder = work.join(bench);
-    let cells = netlist(&folder);
     let deck = std::fs::read_to_string(repo().join(format!("benches/{bench}.sp"))).unwrap();
+    run_deck_as_bench(work, bench, &deck, extra)
+}
+
+/// A deck in the form of a bench, run as signoff runs a bench, in the folder `name`.
+fn run_deck_as_bench(work: &Path, name: &str, deck: &str, extra: &str) -> (PathBuf, String) {
+    let folder = work.join(name);
+    let cells = netlist(&folder);
     let (title, body) = deck.split_once('\n').unwrap();
     let text = format!("{title}\n.lib {} mos_tt\n.temp 25\n.param vdd=1.2\n.include {}\n{extra}{body}", models(), cells.display());
     let log = run_one(&Job { folder: folder.clone(), deck: text }, &pdk()).unwrap();
@@ -115,8 +121,8 @@ fn backfeed_held_state_matches_an_operating_point() {
     let (op_pin_na, op_rail_na) = (figure(&log, "pin_current") * 1e9, figure(&log, "rail_current") * 1e9);
 
     // sweep point at the operating point's rail
-    let table = Table::read(&bench.join("bf_held_ipso_ebufn_fs_4.dat"), "v-sweep", &["ipin", "irail"]).unwrap();
-    let (volts, pin, into_rail) = (table.column("v-sweep").unwrap(), table.column("ipin").unwrap(), table.column("irail").unwrap());
+    let held = read_state(&bench, "held", "ipso_ebufn_fs_4").unwrap();
+    let (volts, pin, into_rail) = (&held[0].rail_v, &held[0].pin, &held[0].rail);
     let row = volts.iter().position(|v| (v - rail).abs() < 1e-6).unwrap_or_else(|| panic!("no sweep point at {rail} V"));
     let (pin_na, rail_na) = (pin[row] * 1e9, into_rail[row] * 1e9);
     let peak_na = pin.iter().copied().fold(f64::NEG_INFINITY, f64::max) * 1e9;
@@ -126,6 +132,48 @@ fn backfeed_held_state_matches_an_operating_point() {
     assert!((pin_na / op_pin_na - 1.0).abs() < 0.01, "ipin {pin_na} nA against {op_pin_na} nA");
     assert!((rail_na / op_rail_na - 1.0).abs() < 0.01, "irail {rail_na} nA against {op_rail_na} nA");
     assert!(pin_na > 0.5 * peak_na, "{rail} V is far from the held peak of {peak_na} nA");
+    std::fs::remove_dir_all(&work).ok();
+}
+
+/// The held sweep down against the sweep up at rails of 0.1 V and 1.1 V, outside the hysteresis window,
+/// for the pin current and the current into the rail; the relative gap must stay under 1%.
+fn down_repeats_up(bench: &Path) -> Result<String, String> {
+    let held = read_state(bench, "held", "ipso_ebufn_fs_4")?;
+    let [up, down] = held.as_slice() else { return Err(format!("{} sweeps in the held state", held.len())) };
+    let at = |sweep: &Sweep, rail: f64| sweep.rail_v.iter().position(|v| (v - rail).abs() < 1e-6).ok_or(format!("no point at {rail} V in the sweep {}", sweep.direction));
+    let mut lines = String::new();
+    for rail in [0.1, 1.1] {
+        let (k, j) = (at(up, rail)?, at(down, rail)?);
+        for (what, a, b) in [("pin", up.pin[k], down.pin[j]), ("rail", up.rail[k], down.rail[j])] {
+            let gap = (b / a - 1.0).abs();
+            lines += &format!("{what} at {rail} V: up {:.5} nA, down {:.5} nA\n", a * 1e9, b * 1e9);
+            if gap.is_nan() || gap >= 0.01 {
+                return Err(format!("{lines}{what} at {rail} V: down differs from up by {:.2}%", gap * 100.0));
+            }
+        }
+    }
+    Ok(lines)
+}
+
+#[test]
+fn backfeed_held_sweep_down_repeats_the_sweep_up_outside_the_window() {
+    let work = work("backfeed_down");
+    let bench = run_bench(&work, "backfeed");
+    let text = down_repeats_up(&bench).unwrap_or_else(|e| panic!("{e}"));
+    print!("{text}");
+
+    // The broken copy hangs the held bus pin on the swept source, so the way down sees the pin above VDD. It
+    // must differ from the bench only in that line and in its title and comment, and must fail the comparison.
+    let deck = std::fs::read_to_string(repo().join("benches/backfeed.sp")).unwrap();
+    let broken = std::fs::read_to_string(repo().join("tests/cases/benchpost/second/backfeed_pin_on_fold.sp")).unwrap();
+    let (body, broken_body) = (deck.split_once("\n.csparam").unwrap().1, broken.split_once("\n.csparam").unwrap().1);
+    let differing: Vec<(&str, &str)> = body.lines().zip(broken_body.lines()).filter(|(a, b)| a != b).collect();
+    assert_eq!(body.lines().count(), broken_body.lines().count());
+    assert_eq!(differing, [("vzbuf_held vdd zbuf_held 0", "vzbuf_held fold zbuf_held 0")]);
+    let (broken_bench, _) = run_deck_as_bench(&work, "backfeed_pin_on_fold", &broken, "");
+    let err = down_repeats_up(&broken_bench).unwrap_err();
+    println!("broken copy: {err}");
+    assert!(err.contains("down differs from up"), "{err}");
     std::fs::remove_dir_all(&work).ok();
 }
 
@@ -190,9 +238,11 @@ fn float_hold_sweep_matches_the_end_of_its_transient() {
 fn removal_rail_settles_on_a_zero_of_its_swept_current() {
     let work = work("floatremoval");
     let bench = run_bench(&work, "floatremoval");
+    let text = floatremoval(&bench).unwrap();
+    let rail_high = figure(&text, "rail_high_mv") * 1e-3;
     let end = settled_rail(&bench.join("removal_high.dat")).unwrap();
 
-    // stable zeros of the net current into the driven rail: positive below, negative above
+    // stable zeros of the net current into the driven rail of the bus-high block alone: positive below, negative above
     let (sweep, _) = run_case(&work, "removal_sweep");
     let table = Table::read(&sweep.join("removal_sweep.dat"), "v-sweep", &["inflow"]).unwrap();
     let (volts, inflow) = (table.column("v-sweep").unwrap(), table.column("inflow").unwrap());
@@ -200,10 +250,15 @@ fn removal_rail_settles_on_a_zero_of_its_swept_current() {
         .filter(|&k| inflow[k] < 0.0 && inflow[k + 1] >= 0.0)
         .map(|k| volts[k] + (volts[k + 1] - volts[k]) * inflow[k] / (inflow[k] - inflow[k + 1]))
         .collect();
+    let highest = zeros.iter().copied().fold(f64::NEG_INFINITY, f64::max);
     let nearest = zeros.iter().copied().min_by(|a, b| (a - end).abs().total_cmp(&(b - end).abs())).expect("no stable zero");
 
-    println!("floatremoval rail with the bus high ends at {:.2} mV, stable zeros of the sweep at {zeros:?} V", end * 1e3);
-    assert!(end > 0.1);
+    println!(
+        "floatremoval rail_high {:.4} mV, transient with the bus high ends at {:.4} mV, stable zeros of the block alone at {zeros:?} V",
+        rail_high * 1e3,
+        end * 1e3
+    );
+    assert!((rail_high - highest).abs() < 1e-4, "{rail_high} V against {highest} V");
     assert!((end - nearest).abs() < 2e-3, "{end} V against {nearest} V");
     std::fs::remove_dir_all(&work).ok();
 }
