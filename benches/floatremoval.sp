@@ -52,8 +52,12 @@ let inflow = i(vrail_low)
 wrdata removal_sweep_low.dat inflow
 
 * A rail that snaps down within a long step stops the run with "timestep too small", so the
-* step is held to 2 us. Settled when each rail moves less than 1 mV over the last three
-* quarters of a run, which is lengthened fourfold from 100 us, at most six times.
+* run uses Gear integration and a step of at most 1 us. With the trapezoidal rule the 400 us
+* run at ff, 25 C stopped so at 75 us with a 2 us or a 1 us step alike, and with Gear and
+* 2 us the 6.4 ms run at ff, -40 C stopped at 805 us. Settled when each rail moves less than
+* 1 mV over the last three quarters of a run, which is lengthened fourfold from 100 us, at
+* most six times.
+option method=gear
 alter rdrive_high 1e18
 alter rdrive_low 1e18
 setplot const
@@ -61,7 +65,7 @@ let tstop = 1e-4
 let count = 0
 while count < 6
   let tstep = tstop / 500
-  tran $&tstep $&tstop 0 2u
+  tran $&tstep $&tstop 0 1u
   let tquarter = tstop / 4
   meas tran vquarter_high find v(rail_high) at=$&tquarter
   meas tran vquarter_low find v(rail_low) at=$&tquarter

@@ -181,9 +181,10 @@ floatremoval
     microvolts below it. A current that is still positive at VDD, or that never falls through zero, prints no
     figure.
 
-    A transient then starts both rails at VDD with the sources opened, which is a supply removed at time 0. Its
-    time step is held to 2 us, because a rail that snaps down within one long step stopped the run with "timestep
-    too small". Each run is four times longer than the one before, from 100 us up to 102 ms, until both rails move
+    A transient then starts both rails at VDD with the sources opened, which is a supply removed at time 0. It
+    uses Gear integration with a time step of at most 1 us, because a rail that snaps down within one long step
+    stopped the run with "timestep too small". A 2 us step with the trapezoidal rule still stopped at ff, 25 C,
+    and a 2 us step with Gear at ff, -40 C. Each run is four times longer than the one before, from 100 us up to 102 ms, until both rails move
     less than 1 mV over the last three quarters of a run. ``tran_high_mv`` and ``tran_low_mv`` are where the rails
     ended, and ``tran_high_settled`` and ``tran_low_settled`` are 1 for a rail that settled and 0 for one that did
     not, with a comment line for each. A settled rail confirms its zero, and one more than 10 mV from it voids the
