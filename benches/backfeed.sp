@@ -8,6 +8,9 @@ backfeed bench
 * folds it at VDD. Every point of a DC sweep starts Newton from the solution of the point
 * before, so the way down carries the state of the way up. A second dc command from VDD to
 * 0 V would start from a fresh operating point at VDD and lose any hysteresis.
+* Currents are resolved to 1 fA, because the default abstol of 1 pA is 2% of the held
+* rail current at 1.1 V (tt, 25 C) and the way down then differs from the way up by as much.
+.option abstol=1e-15
 .csparam vtop = {vdd}
 .csparam vturn = {2 * vdd}
 

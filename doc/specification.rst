@@ -157,7 +157,9 @@ backfeed
     bench therefore sweeps one source (vfold) from 0 V to twice VDD in a single dc command, and a behavioural source
     folds it onto the rail as VDD - \|vfold - VDD\|. For example, at tt the point at vfold = 1.30 V is the rail
     at 1.10 V on the way down, solved from the point at 1.11 V before it. Where a point does not converge from its
-    neighbour, ngspice falls back to a full operating point, and that point alone may lose the state.
+    neighbour, ngspice falls back to a full operating point, and that point alone may lose the state. The bench
+    resolves currents to 1 fA (abstol), because the default of 1 pA is 2% of the held rail current at 1.1 V at tt,
+    25 C, and the two directions then differ by as much.
 
     For each state the bench prints the greatest pin current (``pin_held_na``, ``pin_dead_na``,
     ``pin_enabled_na``) and the greatest current into the rail (``rail_held_na``, ``rail_dead_na``,
@@ -204,8 +206,9 @@ where the bias cell could show hysteresis, for the pin current and for the curre
 the bench, whose held bus pin hangs on vfold instead of VDD, fails that comparison.
 
 The held state of the backfeed sweep at a rail of 0.67 V, near its peak, agrees within 1% with an operating point of
-the same circuit, for the pin current and for the current into the rail, which the operating point takes as the pin
-current less the current through VSS. ``vdd_leak_na`` of wellbias agrees within 1% with the sum of the currents
+the same circuit, for the pin current and for the current into the rail, which the operating point takes as the
+current in through the pin and TE_B less the current through VSS. The gate current from TE_B is about 1% of the
+rail current there, so leaving it out failed the comparison. ``vdd_leak_na`` of wellbias agrees within 1% with the sum of the currents
 into VDD of MB, MK and MKN, each simulated alone with VDD at 0 V, VBIAS at 1.2 V and GB at VBIAS. MB's channel
 carries nearly nine tenths of it and the gate currents of MK and MKN most of the rest. ``vdd_rise_mv`` and
 ``out_rise_mv`` of floatpulse agree within 5% with the peaks of the same block run alone at a 0.5 ns step and read

@@ -19,6 +19,11 @@ fn models() -> String {
     pdk().join("libs.tech/ngspice/models/cornerMOSlv.lib").display().to_string()
 }
 
+/// The thick-oxide models, which the bias cell's MDH, MGN, MKN and MC need.
+fn hv_models() -> String {
+    pdk().join("libs.tech/ngspice/models/cornerMOShv.lib").display().to_string()
+}
+
 /// Our schematics, with each kit transistor called as the subcircuit it is, and the kit's cells.
 fn netlist(folder: &Path) -> PathBuf {
     let mut text = String::new();
@@ -49,7 +54,7 @@ fn run_deck_as_bench(work: &Path, name: &str, deck: &str, extra: &str) -> (PathB
     let folder = work.join(name);
     let cells = netlist(&folder);
     let (title, body) = deck.split_once('\n').unwrap();
-    let text = format!("{title}\n.lib {} mos_tt\n.temp 25\n.param vdd=1.2\n.include {}\n{extra}{body}", models(), cells.display());
+    let text = format!("{title}\n.lib {} mos_tt\n.lib {} mos_tt\n.temp 25\n.param vdd=1.2\n.include {}\n{extra}{body}", models(), hv_models(), cells.display());
     let log = run_one(&Job { folder: folder.clone(), deck: text }, &pdk()).unwrap();
     (folder, log)
 }
@@ -60,7 +65,7 @@ fn run_case(work: &Path, case: &str) -> (PathBuf, String) {
     let cells = netlist(&folder);
     let deck = std::fs::read_to_string(repo().join(format!("tests/cases/benchpost/second/{case}.sp")))
         .unwrap()
-        .replace("MODELS", &models())
+        .replace(".lib MODELS mos_tt", &format!(".lib {} mos_tt\n.lib {} mos_tt", models(), hv_models()))
         .replace("NETLIST", &cells.display().to_string());
     let log = run_one(&Job { folder: folder.clone(), deck }, &pdk()).unwrap();
     (folder, log)

@@ -3,6 +3,7 @@ backfeed held at one rail
 * current at tt 25 C, as an operating point
 .lib MODELS mos_tt
 .temp 25
+.option abstol=1e-15
 .include NETLIST
 xbias vbias rail vss ipso_wellbias_1
 xbuf 0 teb zbuf vbias rail vss ipso_ebufn_fs_4
@@ -14,8 +15,9 @@ vvss vss 0 0
 op
 let rail_voltage = v(rail)
 let pin_current = -i(vzbuf)
-* taken as the pin current less what leaves through VSS, so that it does not rest on the sense of vrail
-let rail_current = pin_current - i(vvss)
+* taken as what enters through the pin and TE_B less what leaves through VSS, so that it does not rest on
+* the sense of vrail; the gate current from TE_B is about 1% of it
+let rail_current = pin_current - i(vteb) - i(vvss)
 print rail_voltage pin_current rail_current
 .endc
 .end

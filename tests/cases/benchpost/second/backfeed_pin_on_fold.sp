@@ -2,6 +2,9 @@ backfeed bench, broken copy
 * A deliberately broken copy of the backfeed bench for its second simulation. The bus pin of
 * the held driver hangs on vfold instead of VDD, so the sweep down sees the pin above VDD and
 * cannot repeat the sweep up.
+* Currents are resolved to 1 fA, because the default abstol of 1 pA is 2% of the held
+* rail current at 1.1 V (tt, 25 C) and the way down then differs from the way up by as much.
+.option abstol=1e-15
 .csparam vtop = {vdd}
 .csparam vturn = {2 * vdd}
 
