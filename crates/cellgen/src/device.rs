@@ -213,11 +213,12 @@ pub fn strip(devices: &[StripDevice], pmos: bool) -> Result<Block, String> {
         let nf = d.nf as Coord;
         let first_centre = gate_x(0) + d.l / 2;
         let last_centre = gate_x(nf - 1) + d.l / 2;
+        // the bar covers a long gate's full length, so that the gate keeps its Gat.c endcap
         let poly_half = c / 2 + poly_enclosure;
         let poly_bar = Rect::new(
-            first_centre - poly_half,
+            (first_centre - poly_half).min(gate_x(0)),
             bar_y0 - poly_enclosure,
-            last_centre + poly_half,
+            (last_centre + poly_half).max(gate_x(nf - 1) + d.l),
             bar_y0 + c + poly_enclosure,
         );
         block.add(sg13g2::GATPOLY, poly_bar, None);

@@ -84,6 +84,7 @@ pub struct Candidate {
     pub actives: Vec<Rect>,
     pub island_well: Rect,
     pub edge_well: Option<Coord>,
+    pub thick_oxide: Option<Rect>,
     /// Sites by which the right gap was widened to route.
     pub spare: u32,
 }
@@ -150,12 +151,14 @@ fn build_with(top: &Topology, profile: &Profile, fingers: &[u32], spare: u32) ->
     // close same-net gaps narrower than the spacing rule; a second pass closes the notch
     // that two bridges to one shape can leave between them
     let mut all: Vec<Shape> = fixed.iter().chain(wires.iter()).cloned().collect();
-    for (layer, space, least) in [
-        (sg13g2::METAL1, rules::nm("M1.b"), rules::nm("M1.a")),
-        (sg13g2::METAL2, rules::nm("Mn.b"), rules::nm("Mn.a")),
+    let m1_room = Rect::new(rules::nm("M1.b"), -frame.height, width - rules::nm("M1.b"), 2 * frame.height);
+    let m2_room = Rect::new(rules::nm("Mn.b"), rules::nm("Mn.b"), width - rules::nm("Mn.b"), frame.height - rules::nm("Mn.b"));
+    for (layer, space, least, room) in [
+        (sg13g2::METAL1, rules::nm("M1.b"), rules::nm("M1.a"), m1_room),
+        (sg13g2::METAL2, rules::nm("Mn.b"), rules::nm("Mn.a"), m2_room),
     ] {
         for _ in 0..FILLER_PASSES {
-            let fillers = notch_fillers(&all, layer, space, least);
+            let fillers = notch_fillers(&all, layer, space, least, &room);
             if fillers.is_empty() {
                 break;
             }
@@ -179,6 +182,9 @@ fn build_with(top: &Topology, profile: &Profile, fingers: &[u32], spare: u32) ->
     // assembly
     let mut cell = Cell::new(top.cell.clone());
     cell.add(sg13g2::NWELL, placed.island_well);
+    if let Some(region) = placed.thick_oxide {
+        cell.add(sg13g2::THICKGATEOX, region);
+    }
     frame.draw_edges(&mut cell, width, placed.edge_well);
     frame.draw_ties(&mut cell, width);
     for s in placed.shapes.iter().chain(wires.iter()) {
@@ -214,6 +220,7 @@ fn build_with(top: &Topology, profile: &Profile, fingers: &[u32], spare: u32) ->
         actives: placed.actives,
         island_well: placed.island_well,
         edge_well: placed.edge_well,
+        thick_oxide: placed.thick_oxide,
         spare,
     })
 }
@@ -272,8 +279,8 @@ fn signal_pin(net: &str, shapes: &[Shape], width: Coord, height: Coord) -> Resul
 }
 
 /// Rectangles that bridge gaps below `space` between shapes of one net, where the bridge
-/// keeps its spacing to every other net.
-fn notch_fillers(shapes: &[Shape], layer: Layer, space: Coord, width: Coord) -> Vec<Shape> {
+/// keeps its spacing to every other net and stays inside `room`, the inner wiring's area.
+fn notch_fillers(shapes: &[Shape], layer: Layer, space: Coord, width: Coord, room: &Rect) -> Vec<Shape> {
     let on: Vec<&Shape> = shapes.iter().filter(|s| s.layer == layer && s.net.is_some()).collect();
     let mut fillers = Vec::new();
     for (i, a) in on.iter().enumerate() {
@@ -307,7 +314,8 @@ fn notch_fillers(shapes: &[Shape], layer: Layer, space: Coord, width: Coord) -> 
                 vec![Rect::new(x0, y0, x1, y1)]
             };
             let clear = |bridge: &Rect| {
-                on.iter()
+                bridge.x0 >= room.x0 && bridge.x1 <= room.x1 && bridge.y0 >= room.y0 && bridge.y1 <= room.y1
+                    && on.iter()
                     .filter(|o| o.net != a.net)
                     .all(|o| o.rect.gap(bridge) >= space && !o.rect.overlaps(bridge))
             };

@@ -40,6 +40,8 @@ pub struct Placement {
     pub island_well: Rect,
     /// Activ of each device, in topology order.
     pub actives: Vec<Rect>,
+    /// ThickGateOx region around every thick-oxide device, if any.
+    pub thick_oxide: Option<Rect>,
     /// Wiring estimate: half perimeters, and distances to rails and the VBIAS pin.
     pub estimate: u64,
 }
@@ -48,6 +50,7 @@ struct Group {
     column: Column,
     tier: Tier,
     pmos: bool,
+    thick: bool,
     horizontal: bool,
     /// Device index and its two diffusion orders.
     devices: Vec<(usize, [StripDevice; 2])>,
@@ -77,14 +80,7 @@ impl Group {
     }
 
     fn name(&self) -> String {
-        let column = match self.column {
-            Column::Left => "left",
-            Column::Island => "island",
-            Column::Right => "right",
-            Column::Edge => "edge",
-        };
-        let tier = if self.tier == Tier::Lower { "lower" } else { "upper" };
-        format!("{column}.{tier}")
+        place_name(self.column, self.tier)
     }
 }
 
@@ -205,17 +201,30 @@ struct Columns {
     edge_well: Option<Coord>,
     /// The kit's NWell overhang beyond the side edge.
     stub_overhang: Coord,
+    /// NMOS Activ to NWell in each PWell column.
+    left_margin: Coord,
+    right_margin: Coord,
+}
+
+/// NMOS Activ to NWell in a PWell column: NW.d1 where the column holds thick oxide.
+fn well_margin(groups: &[Group], column: Column) -> Coord {
+    if groups.iter().any(|g| g.column == column && g.thick) {
+        rules::nm("NW.d1")
+    } else {
+        rules::nm("NW.d")
+    }
 }
 
 impl Columns {
     fn new(groups: &[Group], frame: &Frame, spare: Coord) -> Result<Columns, String> {
         let gap = rules::nm("NW.b1");
         let nw_c = rules::nm("NW.c");
-        let nw_d = rules::nm("NW.d");
         let site = frame.profile.site_width;
         let widest = |column: Column| groups.iter().filter(|g| g.column == column).map(|g| g.extent).max();
+        let left_margin = well_margin(groups, Column::Left);
+        let right_margin = well_margin(groups, Column::Right);
 
-        let island_x0 = frame.stub_depth + gap.max(widest(Column::Left).unwrap_or(0) + 2 * nw_d);
+        let island_x0 = frame.stub_depth + gap.max(widest(Column::Left).unwrap_or(0) + 2 * left_margin);
         let island_strip = widest(Column::Island).unwrap_or(0).max(device::active_length(1, rules::nm("Gat.a")));
         let island_x1 = island_x0 + island_strip + 2 * nw_c;
         if island_x1 - island_x0 >= NBULAY_WIDTH {
@@ -234,7 +243,7 @@ impl Columns {
                 island_x1 as f64 / 1000.0
             ));
         }
-        let right_end = island_x1 + gap.max(widest(Column::Right).unwrap_or(0) + 2 * nw_d) + spare * site;
+        let right_end = island_x1 + gap.max(widest(Column::Right).unwrap_or(0) + 2 * right_margin) + spare * site;
         let (width, edge_well) = match widest(Column::Edge) {
             Some(edge) => {
                 // rounding up to whole sites widens the right gap, where the wiring runs
@@ -243,7 +252,14 @@ impl Columns {
             }
             None => (round_up(right_end + frame.stub_depth, site), None),
         };
-        Ok(Columns { width, island: (island_x0, island_x1), edge_well, stub_overhang: frame.profile.nwell_overhang })
+        Ok(Columns {
+            width,
+            island: (island_x0, island_x1),
+            edge_well,
+            stub_overhang: frame.profile.nwell_overhang,
+            left_margin,
+            right_margin,
+        })
     }
 
     /// Where the Activ of a strip goes in x: its left edge, or its right edge for the left
@@ -251,14 +267,14 @@ impl Columns {
     /// both sides of it.
     fn anchor(&self, column: Column, extent: Coord) -> (Coord, bool) {
         let nw_c = rules::nm("NW.c");
-        let nw_d = rules::nm("NW.d");
         match column {
-            Column::Left => (self.island.0 - nw_d, false),
+            Column::Left => (self.island.0 - self.left_margin, false),
             Column::Island => (self.island.0 + nw_c, true),
             Column::Right => {
+                let margin = self.right_margin;
                 let gap_end = self.edge_well.unwrap_or(self.width - rules::nm("NW.a") + self.stub_overhang);
-                let spare = (gap_end - self.island.1 - 2 * nw_d - extent).max(0);
-                (self.island.1 + nw_d + spare / 2 / 10 * 10, true)
+                let spare = (gap_end - self.island.1 - 2 * margin - extent).max(0);
+                (self.island.1 + margin + spare / 2 / 10 * 10, true)
             }
             Column::Edge => (self.width - EDGE_CLEAR, false),
         }
@@ -277,30 +293,52 @@ pub fn place(top: &Topology, frame: &Frame, fingers: &[u32], spare: u32) -> Resu
         keepouts.insert(Column::Edge, frame.vdd_tie(x, columns.width));
     }
 
-    // first arrangement that fits, then two passes of the wiring estimate
-    let mut chosen: Vec<Option<Block>> = Vec::new();
-    for group in &groups {
+    // first arrangement that fits, the strips under the rail first, because the strips of
+    // their column stack against them; then two passes of the wiring estimate
+    let mut stacked_on = keepouts.clone();
+    let mut chosen: Vec<Option<Block>> = vec![None; groups.len()];
+    let rail_first: Vec<usize> = (0..groups.len())
+        .filter(|&g| groups[g].tier == Tier::Rail)
+        .chain((0..groups.len()).filter(|&g| groups[g].tier != Tier::Rail))
+        .collect();
+    for g in rail_first {
+        let group = &groups[g];
         let first = group
             .arrangements
             .iter()
             .flat_map(|a| group.sides().into_iter().map(move |toward| (a, toward)))
-            .find_map(|(a, toward)| draw(group, a, toward, &columns, frame, &keepouts).ok());
+            .find_map(|(a, toward)| draw(group, a, toward, &columns, frame, &stacked_on).ok());
         match first {
-            Some(block) => chosen.push(Some(block)),
+            Some(block) => {
+                if group.tier == Tier::Rail {
+                    stacked_on.entry(group.column).or_default().extend(block.shapes.iter().cloned());
+                }
+                chosen[g] = Some(block);
+            }
             None => {
                 let a = &group.arrangements[0];
-                return Err(draw(group, a, true, &columns, frame, &keepouts).unwrap_err());
+                return Err(draw(group, a, true, &columns, frame, &stacked_on).unwrap_err());
             }
         }
     }
+    let outline = |b: &Block| {
+        let mut rects: Vec<(Layer, Rect)> = b.shapes.iter().map(|s| (s.layer, s.rect)).collect();
+        rects.sort();
+        rects
+    };
     for _ in 0..2 {
         for (g, group) in groups.iter().enumerate() {
+            // a strip under the rail keeps its outline, which its column is stacked against
+            let fixed = (group.tier == Tier::Rail).then(|| outline(chosen[g].as_ref().unwrap()));
             let mut best: Option<(u64, Block)> = None;
             for a in &group.arrangements {
                 for toward in group.sides() {
-                    let Ok(block) = draw(group, a, toward, &columns, frame, &keepouts) else {
+                    let Ok(block) = draw(group, a, toward, &columns, frame, &stacked_on) else {
                         continue;
                     };
+                    if fixed.as_ref().is_some_and(|f| *f != outline(&block)) {
+                        continue;
+                    }
                     let others = chosen.iter().enumerate().filter(|(k, _)| *k != g).flat_map(|(_, b)| b.as_ref());
                     let shapes: Vec<&Shape> = others.flat_map(|b| &b.shapes).chain(&block.shapes).collect();
                     let cost = estimate(&shapes, frame, columns.width);
@@ -356,6 +394,7 @@ pub fn place(top: &Topology, frame: &Frame, fingers: &[u32], spare: u32) -> Resu
         return Err("island does not fit in the cell height".into());
     }
 
+    let thick_oxide = thick_oxide(top, &groups, &blocks, &actives, frame)?;
     let all: Vec<&Shape> = shapes.iter().collect();
     Ok(Placement {
         width: columns.width,
@@ -365,7 +404,81 @@ pub fn place(top: &Topology, frame: &Frame, fingers: &[u32], spare: u32) -> Resu
         shapes,
         island_well: island,
         actives,
+        thick_oxide,
     })
+}
+
+/// One ThickGateOx rectangle around the thick-oxide devices: TGO.a beyond their Activ and
+/// TGO.c beyond their gates, at least TGO.f wide. Every thin-oxide Activ, tie included,
+/// keeps TGO.b from it and every thin-oxide gate TGO.d.
+fn thick_oxide(
+    top: &Topology,
+    groups: &[Group],
+    blocks: &[Block],
+    actives: &[Rect],
+    frame: &Frame,
+) -> Result<Option<Rect>, String> {
+    let gates = |block: &Block| -> Vec<Rect> {
+        let poly: Vec<Rect> = block.shapes.iter().filter(|s| s.layer == sg13g2::GATPOLY).map(|s| s.rect).collect();
+        block.parts.iter().flat_map(|a| poly.iter().filter_map(move |p| p.intersection(a))).collect()
+    };
+    let mut region: Option<Rect> = None;
+    for (_, block) in groups.iter().zip(blocks).filter(|(g, _)| g.thick) {
+        let mut around: Vec<Rect> = block.parts.iter().map(|a| a.expand(rules::nm("TGO.a"))).collect();
+        around.extend(gates(block).iter().map(|g| g.expand(rules::nm("TGO.c"))));
+        for r in around {
+            region = Some(region.map_or(r, |u| u.union(&r)));
+        }
+    }
+    let Some(mut region) = region else {
+        return Ok(None);
+    };
+    let least = rules::nm("TGO.f");
+    let grow = |lo: Coord, hi: Coord| {
+        let short = (least - (hi - lo)).max(0);
+        (lo - (short + 9) / 10 * 5, hi + (short + 9) / 10 * 5)
+    };
+    (region.x0, region.x1) = grow(region.x0, region.x1);
+    (region.y0, region.y1) = grow(region.y0, region.y1);
+
+    let thin: Vec<(String, Rect)> = top
+        .devices
+        .iter()
+        .zip(actives)
+        .filter(|(d, _)| !d.is_thick())
+        .map(|(d, a)| (d.name.clone(), *a))
+        .collect();
+    let thin_gates: Vec<Rect> =
+        groups.iter().zip(blocks).filter(|(g, _)| !g.thick).flat_map(|(_, b)| gates(b)).collect();
+    let tie = frame.profile.tie_activ_y.1;
+    thin_oxide_clearance(&region, &thin, &thin_gates, (tie, frame.height - tie))?;
+    Ok(Some(region))
+}
+
+/// Every thin-oxide Activ keeps TGO.b from the ThickGateOx region and every thin-oxide gate
+/// TGO.d. `ties` are the top of the lower substrate tie and the bottom of the upper one.
+pub fn thin_oxide_clearance(region: &Rect, actives: &[(String, Rect)], gates: &[Rect], ties: (Coord, Coord)) -> Result<(), String> {
+    let gap = |r: &Rect| if r.overlaps(region) { 0 } else { r.gap(region) };
+    let too_near = |what: &str, rule: &str, gap: Coord| {
+        format!(
+            "{what} is {:.3} um from the ThickGateOx region, less than {rule} ({:.2} um)",
+            gap as f64 / 1000.0,
+            rules::um(rule)
+        )
+    };
+    for (name, active) in actives {
+        if gap(active) < rules::nm("TGO.b") {
+            return Err(too_near(&format!("device {name}: thin-oxide Activ"), "TGO.b", gap(active)));
+        }
+    }
+    if let Some(gate) = gates.iter().find(|g| gap(g) < rules::nm("TGO.d")) {
+        return Err(too_near("a thin-oxide gate", "TGO.d", gap(gate)));
+    }
+    let tie_gap = (region.y0 - ties.0).min(ties.1 - region.y1);
+    if tie_gap < rules::nm("TGO.b") {
+        return Err(too_near("the substrate tie", "TGO.b", tie_gap));
+    }
+    Ok(())
 }
 
 fn groups(top: &Topology, fingers: &[u32]) -> Result<Vec<Group>, String> {
@@ -373,7 +486,6 @@ fn groups(top: &Topology, fingers: &[u32]) -> Result<Vec<Group>, String> {
     for (k, d) in top.devices.iter().enumerate() {
         by_place.entry((d.column, d.tier)).or_default().push(k);
     }
-    let gap_active = rules::nm("NW.b1") - 2 * rules::nm("NW.d");
     let mut groups = Vec::new();
     for ((column, tier), members) in by_place {
         let mut devices = Vec::new();
@@ -393,23 +505,57 @@ fn groups(top: &Topology, fingers: &[u32]) -> Result<Vec<Group>, String> {
             };
             devices.push((k, [make(&d.s, &d.d), make(&d.d, &d.s)]));
         }
+        let thick = top.devices[members[0]].is_thick();
+        if let Some(&other) = members.iter().find(|&&k| top.devices[k].is_thick() != thick) {
+            return Err(format!(
+                "{}: {} and {} mix thin and thick oxide in one strip",
+                place_name(column, tier),
+                top.devices[members[0]].name,
+                top.devices[other].name
+            ));
+        }
         let arrangements = arrangements(&devices);
         let first: Vec<StripDevice> =
             arrangements[0].iter().map(|&(k, f)| devices[k].1[f as usize].clone()).collect();
         let length = device::strip_length(&first);
         let tallest = first.iter().map(|d| d.finger_w).max().unwrap();
 
-        // the left column holds one vertical finger or a horizontal stack
+        // The left column holds one vertical finger or a horizontal stack, and a strip longer
+        // than the Activ room of a minimal gap turns horizontal in either gap. A strip under
+        // the rail is always horizontal.
+        let thick_column = by_place_thick(top, column);
+        let margin = if thick_column { rules::nm("NW.d1") } else { rules::nm("NW.d") };
+        let gap_active = rules::nm("NW.b1") - 2 * margin;
         let horizontal = match column {
-            Column::Left => !(devices.len() == 1 && devices[0].1[0].nf == 1),
+            _ if tier == Tier::Rail => true,
+            Column::Left => !(devices.len() == 1 && devices[0].1[0].nf == 1 && length <= gap_active),
             Column::Right => length > gap_active && tallest < length,
             Column::Island | Column::Edge => false,
         };
         let extent = if horizontal { tallest } else { length };
         let pmos = top.devices[members[0]].is_pmos();
-        groups.push(Group { column, tier, pmos, horizontal, devices, arrangements, extent });
+        groups.push(Group { column, tier, pmos, thick, horizontal, devices, arrangements, extent });
     }
     Ok(groups)
+}
+
+fn by_place_thick(top: &Topology, column: Column) -> bool {
+    top.devices.iter().any(|d| d.column == column && d.is_thick())
+}
+
+fn place_name(column: Column, tier: Tier) -> String {
+    let column = match column {
+        Column::Left => "left",
+        Column::Island => "island",
+        Column::Right => "right",
+        Column::Edge => "edge",
+    };
+    let tier = match tier {
+        Tier::Lower => "lower",
+        Tier::Upper => "upper",
+        Tier::Rail => "rail",
+    };
+    format!("{column}.{tier}")
 }
 
 /// Draws a group in one arrangement, with its gate bars toward the VDD rail (vertical gates)
@@ -442,7 +588,13 @@ fn draw(
     let dx = if left_edge { anchor - active.x0 } else { anchor - active.x1 };
     block = block.translate(dx, 0);
 
-    // y against the VDD rail
+    // y against the VDD rail, or centred under it
+    if group.tier == Tier::Rail {
+        let active = block.active.unwrap();
+        block = block.translate(0, frame.row - (active.y0 + active.y1) / 2 / 5 * 5);
+        fits(group, &block, frame)?;
+        return Ok(block);
+    }
     let m1 = block.extent(sg13g2::METAL1).unwrap();
     let clear = rules::nm("M1.e");
     let start = if upper { frame.vdd_rail.y1 + clear - m1.y0 } else { frame.vdd_rail.y0 - clear - m1.y1 };
@@ -467,11 +619,21 @@ fn fits(group: &Group, block: &Block, frame: &Frame) -> Result<(), String> {
             let band = frame.nwell_band();
             (band.0 + nw_c, band.1 - nw_c)
         }
+        Column::Left | Column::Right if group.thick => {
+            let floor = (p.tie_psd_y.1 + rules::nm("pSD.j1"))
+                .max(p.tie_activ_y.1 + rules::nm("TGO.b") + rules::nm("TGO.a"));
+            (floor, height - floor)
+        }
         Column::Left | Column::Right => {
             let floor = p.tie_psd_y.1 + rules::nm("pSD.j");
             (floor, height - floor)
         }
     };
+    // only VDD may reach the rail, as a gate bar under it
+    let rail = frame.vdd_rail;
+    let clear_of_rail = block.shapes.iter().filter(|s| s.layer == sg13g2::METAL1 && s.net.as_deref() != Some("VDD")).all(|s| {
+        s.rect.y1 <= rail.y0 - rules::nm("M1.e") || s.rect.y0 >= rail.y1 + rules::nm("M1.e")
+    });
     let m1_floor = crate::frame::RAIL_HALF + rules::nm("M1.e");
     let poly_floor = p.tie_activ_y.1 + rules::nm("Gat.d");
     let fits = active.y0 >= floor
@@ -479,7 +641,8 @@ fn fits(group: &Group, block: &Block, frame: &Frame) -> Result<(), String> {
         && m1.y0 >= m1_floor
         && m1.y1 <= height - m1_floor
         && poly.y0 >= poly_floor
-        && poly.y1 <= height - poly_floor;
+        && poly.y1 <= height - poly_floor
+        && clear_of_rail;
     if fits {
         Ok(())
     } else {
@@ -552,6 +715,44 @@ mod tests {
                 assert_eq!(device::strip_length(&strip), 1320);
             }
         }
+    }
+
+    // a thick-oxide region of 1 by 2 um with its lower edge 1 um above the lower tie
+    fn region() -> Rect {
+        Rect::new(5000, 1150, 6000, 3150)
+    }
+
+    const TIES: (Coord, Coord) = (150, 7410);
+
+    #[test]
+    fn thin_activ_at_tgo_b_is_kept_and_nearer_is_refused() {
+        let b = rules::nm("TGO.b");
+        let at = Rect::new(6000 + b, 2000, 6500 + b, 2300);
+        assert!(thin_oxide_clearance(&region(), &[("MX".into(), at)], &[], TIES).is_ok());
+        let near = at.translate(-5, 0);
+        let message = thin_oxide_clearance(&region(), &[("MX".into(), near)], &[], TIES).unwrap_err();
+        assert!(message.contains("device MX: thin-oxide Activ is 0.265 um") && message.contains("TGO.b (0.27 um)"), "{message}");
+    }
+
+    #[test]
+    fn thin_gate_needs_tgo_d() {
+        let d = rules::nm("TGO.d");
+        let gate = Rect::new(4870 - d, 2000, 5000 - d, 2300);
+        assert!(thin_oxide_clearance(&region(), &[], &[gate], TIES).is_ok());
+        let message = thin_oxide_clearance(&region(), &[], &[gate.translate(5, 0)], TIES).unwrap_err();
+        assert!(message.contains("thin-oxide gate is 0.335 um") && message.contains("TGO.d"), "{message}");
+    }
+
+    #[test]
+    fn nearer_tie_decides_in_either_row() {
+        let b = rules::nm("TGO.b");
+        let low = Rect::new(5000, 150 + b - 5, 6000, 3150);
+        let high = Rect::new(5000, 4000, 6000, 7410 - b + 5);
+        for r in [low, high] {
+            let message = thin_oxide_clearance(&r, &[], &[], TIES).unwrap_err();
+            assert!(message.contains("substrate tie is 0.265 um"), "{message}");
+        }
+        assert!(thin_oxide_clearance(&Rect::new(5000, 150 + b, 6000, 7410 - b), &[], &[], TIES).is_ok());
     }
 
     #[test]

@@ -6,7 +6,9 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 use toml::Spanned;
 
-pub const DEVICES: &[&str] = &["sg13_lv_nmos", "sg13_lv_pmos"];
+pub const DEVICES: &[&str] = &["sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos"];
+/// Thick-oxide devices, drawn inside a ThickGateOx region.
+pub const THICK: &[&str] = &["sg13_hv_nmos"];
 /// Supply ports; every other port is a signal pin.
 pub const SUPPLIES: &[&str] = &["VDD", "VSS", "VBIAS"];
 
@@ -29,6 +31,9 @@ pub enum Tier {
     Lower,
     /// Above the VDD rail.
     Upper,
+    /// Under the VDD rail, across both rows; only for a device gated by VDD, whose gate
+    /// contact joins the rail.
+    Rail,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -58,6 +63,10 @@ pub struct Device {
 impl Device {
     pub fn is_pmos(&self) -> bool {
         self.model == "sg13_lv_pmos"
+    }
+
+    pub fn is_thick(&self) -> bool {
+        THICK.contains(&self.model.as_str())
     }
 }
 
@@ -155,7 +164,8 @@ fn parse_nmos_place(value: &str) -> Option<(Column, Tier)> {
         "right" => Column::Right,
         _ => return None,
     };
-    Some((column, parse_tier(tier)?))
+    let tier = if tier == "rail" { Tier::Rail } else { parse_tier(tier)? };
+    Some((column, tier))
 }
 
 /// Nets that may sit at a bus pin's or VBIAS's level while VDD is lost: the bus pins,
@@ -271,10 +281,22 @@ impl Topology {
                 parse_nmos_place(place).ok_or_else(|| {
                     at(
                         d.place.span().start,
-                        format!("device {}: place '{place}' of an NMOS is COLUMN.TIER (left, right; lower, upper)", d.name),
+                        format!("device {}: place '{place}' of an NMOS is COLUMN.TIER (left, right; lower, upper, rail)", d.name),
                     )
                 })?
             };
+            if tier == Tier::Rail && d.g != "VDD" {
+                return Err(at(
+                    d.place.span().start,
+                    format!("device {}: only a device gated by VDD sits under the VDD rail, because its gate contact joins the rail", d.name),
+                ));
+            }
+            if THICK.contains(&model) && l < rules::nm("Gat.a3") {
+                return Err(at(
+                    d.l.span().start,
+                    format!("device {}: l = {} um is below Gat.a3 ({} um) for a thick-oxide NMOS", d.name, l as f64 / 1000.0, rules::um("Gat.a3")),
+                ));
+            }
             let fingers = d.fingers.clone().unwrap_or_else(|| vec![1]);
             if fingers.is_empty() || fingers.contains(&0) {
                 return Err(at(start, format!("device {}: fingers must be positive", d.name)));
@@ -296,6 +318,17 @@ impl Topology {
         }
         if devices.is_empty() {
             return Err(TopologyError(format!("{file}: no devices")));
+        }
+
+        // thick-oxide devices share one ThickGateOx region, so one column
+        let mut thick = devices.iter().filter(|d| d.is_thick());
+        if let Some(first) = thick.next() {
+            if let Some(other) = thick.find(|d| d.column != first.column) {
+                return Err(TopologyError(format!(
+                    "{file}:{}: device {}: thick-oxide devices share one ThickGateOx region in one column, and {} is in another",
+                    other.line, other.name, first.name
+                )));
+            }
         }
 
         // no p+ diffusion that can follow the bus sits in a VDD well
@@ -435,6 +468,27 @@ mod tests {
     fn pmos_place_names_only_a_tier() {
         let e = error("pmos_with_column.toml");
         assert!(e.contains("pmos_with_column.toml:13:") && e.contains("its well follows its bulk net"), "{e}");
+    }
+
+    #[test]
+    fn rail_device_must_be_gated_by_vdd() {
+        let e = error("rail_not_vdd_gated.toml");
+        assert!(e.contains("rail_not_vdd_gated.toml:") && e.contains("device MDH: only a device gated by VDD"), "{e}");
+    }
+
+    #[test]
+    fn thick_oxide_stays_in_one_column() {
+        let e = error("thick_in_two_columns.toml");
+        assert!(e.contains("device MGN: thick-oxide devices share one ThickGateOx region in one column"), "{e}");
+    }
+
+    #[test]
+    fn thick_gate_below_gat_a3_is_refused() {
+        let e = error("thick_short_gate.toml");
+        assert!(e.contains("device MKN: l = 0.445 um is below Gat.a3 (0.45 um)"), "{e}");
+        let t = Topology::read(&case("thick_column.toml")).unwrap();
+        assert!(t.devices.iter().filter(|d| d.is_thick()).all(|d| d.l >= 450));
+        assert_eq!(t.devices.iter().find(|d| d.name == "MDH").unwrap().tier, Tier::Rail);
     }
 
     #[test]

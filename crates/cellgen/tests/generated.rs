@@ -3,8 +3,8 @@ use std::path::{Path, PathBuf};
 use cellgen::generate;
 use cellgen::place::VBIAS_X;
 use cellgen::profile::{self, Profile};
-use cellgen::topology::{Column, Topology};
-use layout::{sg13g2, Rect};
+use cellgen::topology::{Column, Tier, Topology};
+use layout::{sg13g2, Coord, Rect};
 
 fn root() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set"))
@@ -26,13 +26,16 @@ fn case(name: &str) -> Topology {
     Topology::read(&repo().join("tests/cases/topology").join(name)).unwrap()
 }
 
-fn first_candidate() -> generate::Candidate {
-    let top = wellbias();
-    generate::combinations(&top)
+fn first_of(top: &Topology) -> generate::Candidate {
+    generate::combinations(top)
         .unwrap()
         .iter()
-        .find_map(|f| generate::build(&top, &kit_profile(), f, 0).ok())
-        .expect("no combination of ipso_wellbias_1 could be drawn")
+        .find_map(|f| generate::build(top, &kit_profile(), f, 0).ok())
+        .unwrap_or_else(|| panic!("no combination of {} could be drawn", top.cell))
+}
+
+fn first_candidate() -> generate::Candidate {
+    first_of(&wellbias())
 }
 
 #[test]
@@ -92,7 +95,7 @@ fn missing_kit_gds_fails() {
 fn one_finger_island_width_is_the_architecture_floor() {
     // edge NWell 0.62 - 0.24, two NW.b1 gaps and one contacted PMOS finger in its NWell:
     // 0.38 + 1.80 + (0.81 + 2 x 0.31) + 1.80 + 0.38 = 5.79 um, so 13 sites of 0.48 um
-    let candidate = first_candidate();
+    let candidate = first_of(&case("good.toml"));
     assert_eq!(candidate.width, 13 * 480);
     let area_um2 = candidate.width as f64 * candidate.height as f64 / 1e6;
     assert!((area_um2 - 47.1744).abs() < 1e-9);
@@ -217,4 +220,87 @@ fn driver_places_on_nineteen_sites() {
         }
     }
     assert_eq!(widths.iter().min(), Some(&(19 * 480)));
+}
+
+/// GatPoly inside a device's Activ.
+fn gates_of(cell: &layout::Cell, active: &Rect) -> Vec<Rect> {
+    cell.on(sg13g2::GATPOLY).filter_map(|p| p.intersection(active)).collect()
+}
+
+#[test]
+fn thick_oxide_column_gets_one_region_with_the_kit_enclosure() {
+    let top = case("thick_column.toml");
+    let c = first_of(&top);
+    let regions: Vec<Rect> = c.cell.on(sg13g2::THICKGATEOX).copied().collect();
+    assert_eq!(regions.len(), 1, "{regions:?}");
+    let region = regions[0];
+    assert_eq!(c.thick_oxide, Some(region));
+    let (a, cc) = (rules::nm("TGO.a"), rules::nm("TGO.c"));
+    let mut tightest_activ = Coord::MAX;
+    let mut tightest_gate = Coord::MAX;
+    for (d, active) in top.devices.iter().zip(&c.actives) {
+        let inside = |r: &Rect| (r.x0 - region.x0).min(r.y0 - region.y0).min(region.x1 - r.x1).min(region.y1 - r.y1);
+        if d.is_thick() {
+            tightest_activ = tightest_activ.min(inside(active));
+            for gate in gates_of(&c.cell, active) {
+                tightest_gate = tightest_gate.min(inside(&gate));
+            }
+        } else {
+            assert!(active.gap(&region) >= rules::nm("TGO.b") && !active.overlaps(&region), "{} at {active:?}", d.name);
+        }
+    }
+    // the region is drawn to the rule, so the tightest enclosure is exactly the rule
+    assert_eq!(tightest_activ, a);
+    assert_eq!(tightest_gate, cc);
+    assert!(region.width() >= rules::nm("TGO.f") && region.height() >= rules::nm("TGO.f"));
+}
+
+#[test]
+fn thin_device_too_near_the_thick_oxide_is_refused() {
+    let top = case("thick_near_thin.toml");
+    let fingers = generate::combinations(&top).unwrap().remove(0);
+    let message = generate::place(&top, &kit_profile(), &fingers).unwrap_err();
+    assert!(message.contains("device MDL: thin-oxide Activ is 0.000 um from the ThickGateOx region, less than TGO.b"), "{message}");
+}
+
+#[test]
+fn cell_without_thick_oxide_draws_none() {
+    let c = first_of(&case("good.toml"));
+    assert_eq!(c.cell.on(sg13g2::THICKGATEOX).count(), 0);
+    assert_eq!(c.thick_oxide, None);
+}
+
+/// Whether a device's gates run horizontally: the GatPoly over its Activ crosses it in x
+/// and ends inside it in y.
+fn horizontal(c: &generate::Candidate, k: usize) -> bool {
+    let active = c.actives[k];
+    let poly: Vec<Rect> = c.cell.on(sg13g2::GATPOLY).filter(|p| p.overlaps(&active)).copied().collect();
+    assert!(!poly.is_empty());
+    poly.iter().all(|p| p.x0 < active.x0 && p.x1 > active.x1 && p.y0 >= active.y0 && p.y1 <= active.y1)
+}
+
+#[test]
+fn long_channel_device_is_a_horizontal_stack() {
+    let top = wellbias();
+    let c = first_of(&top);
+    for name in ["MD", "MDH", "MC"] {
+        let k = top.devices.iter().position(|d| d.name == name).unwrap();
+        assert!(horizontal(&c, k), "{name} is drawn with vertical gates");
+        let gates = gates_of(&c.cell, &c.actives[k]);
+        assert_eq!(gates.iter().map(|g| g.height()).sum::<Coord>(), top.devices[k].l);
+    }
+    // MDH sits under the VDD rail with its gate centred on it
+    let k = top.devices.iter().position(|d| d.tier == Tier::Rail).unwrap();
+    let gate = gates_of(&c.cell, &c.actives[k])[0];
+    assert_eq!((gate.y0 + gate.y1) / 2, 3780);
+}
+
+#[test]
+fn left_gate_turns_horizontal_one_step_past_the_room() {
+    let at = first_of(&case("left_gate_at_room.toml"));
+    let past = first_of(&case("left_gate_past_room.toml"));
+    let k = 2;
+    assert!(!horizontal(&at, k));
+    assert_eq!(at.actives[k].width(), rules::nm("NW.b1") - 2 * rules::nm("NW.d"));
+    assert!(horizontal(&past, k));
 }

@@ -37,6 +37,7 @@ pub mod sg13g2 {
     pub const PSD: Layer = Layer::new(14, 0);
     pub const VIA1: Layer = Layer::new(19, 0);
     pub const NWELL: Layer = Layer::new(31, 0);
+    pub const THICKGATEOX: Layer = Layer::new(44, 0);
     pub const PR_BOUNDARY: Layer = Layer::new(189, 4);
 
     /// Name as in the kit's layer table, for reports and LEF.
@@ -54,6 +55,7 @@ pub mod sg13g2 {
             (14, 0) => "pSD".into(),
             (19, 0) => "Via1".into(),
             (31, 0) => "NWell".into(),
+            (44, 0) => "ThickGateOx".into(),
             (189, 4) => "prBoundary".into(),
             (l, d) => format!("{l}/{d}"),
         }

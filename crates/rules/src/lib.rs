@@ -13,15 +13,25 @@ pub const TABLE: &[(&str, f64)] = &[
     ("NW.b1", 1.80),
     ("NW.c", 0.31),
     ("NW.d", 0.31),
+    ("NW.d1", 0.62),
     ("NW.e", 0.24),
     ("NW.f", 0.24),
     // Activ
     ("Act.a", 0.15),
     ("Act.b", 0.21),
     ("Act.c", 0.23),
+    // ThickGateOx
+    ("TGO.a", 0.27),
+    ("TGO.b", 0.27),
+    ("TGO.c", 0.34),
+    ("TGO.d", 0.34),
+    ("TGO.e", 0.86),
+    ("TGO.f", 0.86),
     // GatPoly
     ("Gat.a", 0.13),
+    ("Gat.a3", 0.45),
     ("Gat.b", 0.18),
+    ("Gat.b1", 0.25),
     ("Gat.c", 0.18),
     ("Gat.d", 0.07),
     // pSD
@@ -32,6 +42,7 @@ pub const TABLE: &[(&str, f64)] = &[
     ("pSD.d1", 0.03),
     ("pSD.i", 0.30),
     ("pSD.j", 0.30),
+    ("pSD.j1", 0.40),
     // Cont
     ("Cnt.a", 0.16),
     ("Cnt.b", 0.18),

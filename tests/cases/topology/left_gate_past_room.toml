@@ -1,0 +1,47 @@
+# As left_gate_at_room.toml with the gate 5 nm longer, one step past the room.
+cell = "ipso_wellbias_1"
+ports = ["VDD", "VSS", "VBIAS"]
+
+[[device]]
+name = "MB"
+model = "sg13_lv_pmos"
+w = "2u"
+l = "130n"
+d = "VBIAS"
+g = "GB"
+s = "VDD"
+b = "VBIAS"
+place = "lower"
+
+[[device]]
+name = "MK"
+model = "sg13_lv_pmos"
+w = "500n"
+l = "130n"
+d = "GB"
+g = "PG"
+s = "VBIAS"
+b = "VBIAS"
+place = "upper"
+
+[[device]]
+name = "MKN"
+model = "sg13_lv_nmos"
+w = "300n"
+l = "505n"
+d = "GB"
+g = "PG"
+s = "VSS"
+b = "VSS"
+place = "left.lower"
+
+[[device]]
+name = "MGN"
+model = "sg13_lv_nmos"
+w = "300n"
+l = "130n"
+d = "PG"
+g = "GB"
+s = "VSS"
+b = "VSS"
+place = "right.upper"
