@@ -49,6 +49,7 @@ pub struct Placement {
 struct Group {
     column: Column,
     tier: Tier,
+    outer: bool,
     pmos: bool,
     thick: bool,
     horizontal: bool,
@@ -80,7 +81,12 @@ impl Group {
     }
 
     fn name(&self) -> String {
-        place_name(self.column, self.tier)
+        let name = place_name(self.column, self.tier);
+        if self.outer {
+            name + ".outer"
+        } else {
+            name
+        }
     }
 }
 
@@ -164,6 +170,13 @@ fn stack_offset(placed: &[Shape], block: &Block, upward: bool, start: Coord) -> 
         }
     }
     offset
+}
+
+/// Whether two sets of shapes come closer than their spacing anywhere.
+fn clashes(a: &[Shape], b: &[Shape]) -> bool {
+    a.iter().any(|s| {
+        b.iter().any(|p| spacing(s.layer, p.layer).is_some_and(|space| s.rect.overlaps(&p.rect) || s.rect.gap(&p.rect) < space))
+    })
 }
 
 /// Spacing between shapes of two stacked blocks.
@@ -295,19 +308,52 @@ pub fn place(top: &Topology, frame: &Frame, fingers: &[u32], spare: u32) -> Resu
 
     // first arrangement that fits, the strips under the rail first, because the strips of
     // their column stack against them; then two passes of the wiring estimate
+    // an outer strip stacks against the inner strip of its tier
     let mut stacked_on = keepouts.clone();
     let mut chosen: Vec<Option<Block>> = vec![None; groups.len()];
-    let rail_first: Vec<usize> = (0..groups.len())
-        .filter(|&g| groups[g].tier == Tier::Rail)
-        .chain((0..groups.len()).filter(|&g| groups[g].tier != Tier::Rail))
-        .collect();
-    for g in rail_first {
+    let inner_of = |g: usize| {
         let group = &groups[g];
-        let first = group
-            .arrangements
-            .iter()
-            .flat_map(|a| group.sides().into_iter().map(move |toward| (a, toward)))
-            .find_map(|(a, toward)| draw(group, a, toward, &columns, frame, &stacked_on).ok());
+        (0..groups.len()).find(|&k| {
+            group.outer && !groups[k].outer && groups[k].column == group.column && groups[k].tier == group.tier
+        })
+    };
+    let base = |g: usize, stacked_on: &BTreeMap<Column, Vec<Shape>>, chosen: &[Option<Block>]| {
+        let mut shapes = stacked_on.get(&groups[g].column).cloned().unwrap_or_default();
+        if let Some(inner) = inner_of(g).and_then(|k| chosen[k].as_ref()) {
+            shapes.extend(inner.shapes.iter().cloned());
+        }
+        BTreeMap::from([(groups[g].column, shapes)])
+    };
+    let order: Vec<usize> = (0..groups.len())
+        .filter(|&g| groups[g].tier == Tier::Rail)
+        .chain((0..groups.len()).filter(|&g| groups[g].tier != Tier::Rail && !groups[g].outer))
+        .chain((0..groups.len()).filter(|&g| groups[g].outer))
+        .collect();
+    let options = |g: usize| {
+        let group = &groups[g];
+        group.arrangements.iter().flat_map(move |a| group.sides().into_iter().map(move |toward| (a, toward)))
+    };
+    for g in order {
+        let group = &groups[g];
+        let against = base(g, &stacked_on, &chosen);
+        let mut first = options(g).find_map(|(a, toward)| draw(group, a, toward, &columns, frame, &against).ok());
+
+        // an outer strip that does not fit tries the inner strip's other arrangements
+        if let (None, Some(inner)) = (&first, inner_of(g)) {
+            for (a, toward) in options(inner) {
+                let Ok(inner_block) = draw(&groups[inner], a, toward, &columns, frame, &base(inner, &stacked_on, &chosen)) else {
+                    continue;
+                };
+                let mut trial = chosen.clone();
+                trial[inner] = Some(inner_block);
+                let against = base(g, &stacked_on, &trial);
+                first = options(g).find_map(|(a, toward)| draw(group, a, toward, &columns, frame, &against).ok());
+                if first.is_some() {
+                    chosen = trial;
+                    break;
+                }
+            }
+        }
         match first {
             Some(block) => {
                 if group.tier == Tier::Rail {
@@ -317,7 +363,7 @@ pub fn place(top: &Topology, frame: &Frame, fingers: &[u32], spare: u32) -> Resu
             }
             None => {
                 let a = &group.arrangements[0];
-                return Err(draw(group, a, true, &columns, frame, &stacked_on).unwrap_err());
+                return Err(draw(group, a, true, &columns, frame, &against).unwrap_err());
             }
         }
     }
@@ -330,13 +376,18 @@ pub fn place(top: &Topology, frame: &Frame, fingers: &[u32], spare: u32) -> Resu
         for (g, group) in groups.iter().enumerate() {
             // a strip under the rail keeps its outline, which its column is stacked against
             let fixed = (group.tier == Tier::Rail).then(|| outline(chosen[g].as_ref().unwrap()));
-            let mut best: Option<(u64, Block)> = None;
+            let against = base(g, &stacked_on, &chosen);
+            let neighbours: Vec<Shape> = (0..groups.len())
+                .filter(|&k| k != g && groups[k].column == group.column && groups[k].tier == group.tier)
+                .flat_map(|k| chosen[k].iter().flat_map(|b| b.shapes.iter().cloned()))
+                .collect();
+            let mut best: Option<(u64, Block)> = chosen[g].clone().map(|b| (u64::MAX, b));
             for a in &group.arrangements {
                 for toward in group.sides() {
-                    let Ok(block) = draw(group, a, toward, &columns, frame, &stacked_on) else {
+                    let Ok(block) = draw(group, a, toward, &columns, frame, &against) else {
                         continue;
                     };
-                    if fixed.as_ref().is_some_and(|f| *f != outline(&block)) {
+                    if fixed.as_ref().is_some_and(|f| *f != outline(&block)) || clashes(&block.shapes, &neighbours) {
                         continue;
                     }
                     let others = chosen.iter().enumerate().filter(|(k, _)| *k != g).flat_map(|(_, b)| b.as_ref());
@@ -377,6 +428,9 @@ pub fn place(top: &Topology, frame: &Frame, fingers: &[u32], spare: u32) -> Resu
         .collect();
     let tap_start = island_top - rules::nm("NW.e") - tap.active.unwrap().y1;
     tap = tap.translate(0, stack_offset(&island_shapes, &tap, true, tap_start));
+    if tap.active.unwrap().y1 + rules::nm("NW.e") > island_top {
+        tap = tap_beside(&tap, &island_shapes, tap_start)?;
+    }
     shapes.extend(tap.shapes.iter().cloned());
 
     // island NWell
@@ -406,6 +460,41 @@ pub fn place(top: &Topology, frame: &Frame, fingers: &[u32], spare: u32) -> Resu
         actives,
         thick_oxide,
     })
+}
+
+/// The island tie at the top of the island, shortened to the longest stretch that the
+/// island's strips leave free there, for an outer strip that reaches the top. It keeps at
+/// least two contacts, so that its Metal1 meets M1.d.
+fn tap_beside(full: &Block, island: &[Shape], y: Coord) -> Result<Block, String> {
+    let net = full.shapes.iter().find(|s| s.layer == sg13g2::METAL1).and_then(|s| s.net.clone()).unwrap();
+    let band = full.active.unwrap();
+    let band = Rect::new(band.x0, y, band.x1, y + band.height());
+    let mut blocked: Vec<(Coord, Coord)> = Vec::new();
+    for s in island {
+        let space = [NTAP, sg13g2::CONT, sg13g2::METAL1].iter().filter_map(|&l| spacing(s.layer, l)).max();
+        let Some(space) = space else { continue };
+        let y_gap = (s.rect.y0 - band.y1).max(band.y0 - s.rect.y1);
+        if y_gap < space {
+            blocked.push((s.rect.x0 - space, s.rect.x1 + space));
+        }
+    }
+    blocked.sort();
+    let mut best = (0, 0);
+    let mut x = band.x0;
+    for (b0, b1) in blocked.iter().chain([&(band.x1, band.x1)]) {
+        let end = (*b0).min(band.x1);
+        if end - x > best.1 - best.0 {
+            best = (x, end);
+        }
+        x = x.max(*b1);
+    }
+    let least = 2 * rules::nm("Cnt.c") + 2 * rules::nm("Cnt.a") + rules::nm("Cnt.b");
+    let x0 = (best.0 + 9).div_euclid(10) * 10;
+    let length = (best.1 - x0).div_euclid(10) * 10;
+    if length < least {
+        return Err(format!("no room for the island tie beside the outer strip ({:.2} um free, {:.2} um needed)", length as f64 / 1000.0, least as f64 / 1000.0));
+    }
+    Ok(device::ntap(length, &net).translate(x0, y))
 }
 
 /// One ThickGateOx rectangle around the thick-oxide devices: TGO.a beyond their Activ and
@@ -482,12 +571,15 @@ pub fn thin_oxide_clearance(region: &Rect, actives: &[(String, Rect)], gates: &[
 }
 
 fn groups(top: &Topology, fingers: &[u32]) -> Result<Vec<Group>, String> {
-    let mut by_place: BTreeMap<(Column, Tier), Vec<usize>> = BTreeMap::new();
+    let mut by_place: BTreeMap<(Column, Tier, bool), Vec<usize>> = BTreeMap::new();
     for (k, d) in top.devices.iter().enumerate() {
-        by_place.entry((d.column, d.tier)).or_default().push(k);
+        by_place.entry((d.column, d.tier, d.outer)).or_default().push(k);
+    }
+    if let Some((column, tier, _)) = by_place.keys().find(|(c, t, outer)| *outer && !by_place.contains_key(&(*c, *t, false))) {
+        return Err(format!("{}.outer: an outer strip needs an inner one in its tier", place_name(*column, *tier)));
     }
     let mut groups = Vec::new();
-    for ((column, tier), members) in by_place {
+    for ((column, tier, outer), members) in by_place {
         let mut devices = Vec::new();
         for &k in &members {
             let d = &top.devices[k];
@@ -534,7 +626,7 @@ fn groups(top: &Topology, fingers: &[u32]) -> Result<Vec<Group>, String> {
         };
         let extent = if horizontal { tallest } else { length };
         let pmos = top.devices[members[0]].is_pmos();
-        groups.push(Group { column, tier, pmos, thick, horizontal, devices, arrangements, extent });
+        groups.push(Group { column, tier, outer, pmos, thick, horizontal, devices, arrangements, extent });
     }
     Ok(groups)
 }
@@ -600,7 +692,24 @@ fn draw(
     let start = if upper { frame.vdd_rail.y1 + clear - m1.y0 } else { frame.vdd_rail.y0 - clear - m1.y1 };
     let none = Vec::new();
     let placed = keepouts.get(&group.column).unwrap_or(&none);
-    block = block.translate(0, stack_offset(placed, &block, upper, start));
+
+    // An outer island strip slides along the island to the x where it stacks nearest the
+    // rail, so that its gates can pass between the gate ends of the inner strip.
+    let slide = if group.outer && group.column == Column::Island {
+        (columns.island.1 - columns.island.0 - 2 * rules::nm("NW.c") - group.extent).max(0)
+    } else {
+        0
+    };
+    let mut best: Option<(Coord, Coord)> = None;
+    for shift in (0..=slide).step_by(10) {
+        let offset = stack_offset(placed, &block.translate(shift, 0), upper, start);
+        let nearer = best.is_none_or(|(o, _)| if upper { offset < o } else { offset > o });
+        if nearer {
+            best = Some((offset, shift));
+        }
+    }
+    let (offset, shift) = best.unwrap();
+    block = block.translate(shift, offset);
     fits(group, &block, frame)?;
     Ok(block)
 }

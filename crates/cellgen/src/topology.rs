@@ -56,6 +56,8 @@ pub struct Device {
     pub b: String,
     pub column: Column,
     pub tier: Tier,
+    /// In a second strip of its tier, stacked outside the first (away from the rail).
+    pub outer: bool,
     pub fingers: Vec<u32>,
     pub line: usize,
 }
@@ -250,7 +252,10 @@ impl Topology {
             let l = parse_length(d.l.get_ref())
                 .map_err(|m| at(d.l.span().start, format!("device {}: l = {m}", d.name)))?;
             let bulk = d.b.get_ref().as_str();
-            let place = d.place.get_ref().as_str();
+            let (place, outer) = match d.place.get_ref().strip_suffix(".outer") {
+                Some(inner) => (inner, true),
+                None => (d.place.get_ref().as_str(), false),
+            };
 
             // a PMOS sits in the well of its bulk net, so its place names only the tier
             let (column, tier) = if model == "sg13_lv_pmos" {
@@ -268,7 +273,7 @@ impl Topology {
                     at(
                         d.place.span().start,
                         format!(
-                            "device {}: place '{place}' of a PMOS is a tier (lower or upper); its well follows its bulk net",
+                            "device {}: place '{place}' of a PMOS is a tier (lower or upper, with .outer for a second strip); its well follows its bulk net",
                             d.name
                         ),
                     )
@@ -285,6 +290,9 @@ impl Topology {
                     )
                 })?
             };
+            if tier == Tier::Rail && outer {
+                return Err(at(d.place.span().start, format!("device {}: the rail holds one strip, so it has no outer strip", d.name)));
+            }
             if tier == Tier::Rail && d.g != "VDD" {
                 return Err(at(
                     d.place.span().start,
@@ -312,6 +320,7 @@ impl Topology {
                 b: bulk.to_string(),
                 column,
                 tier,
+                outer,
                 fingers,
                 line: line_of(text, start),
             });
@@ -456,6 +465,21 @@ mod tests {
         // GP reaches Z through MPK, whose gate is VDD
         let e = error("keeper_node_in_vdd_well.toml");
         assert!(e.contains("device MTP:") && e.contains("p+ diffusion on GP"), "{e}");
+    }
+
+    #[test]
+    fn series_pmos_on_a_following_net_is_refused() {
+        let e = error("mps_on_following_net.toml");
+        assert!(e.contains("device MPS:") && e.contains("p+ diffusion on PS") && e.contains("VDD well"), "{e}");
+
+        // MP gated by GP leaves PS out of the following nets, so MPS may take the edge well
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cells/ipso_ebufn_fs_4/topology.toml");
+        let t = Topology::read(&root).unwrap();
+        let mps = t.devices.iter().find(|d| d.name == "MPS").unwrap();
+        assert_eq!(mps.column, Column::Edge);
+        let bus = vec!["Z".to_string()];
+        let following = nets_following_bus(&bus, &t.devices);
+        assert!(following.contains("GP") && following.contains("K") && !following.contains("PS"), "{following:?}");
     }
 
     #[test]

@@ -207,19 +207,24 @@ fn wide_left_strip_is_refused_with_the_vbias_message() {
 }
 
 #[test]
-fn driver_places_on_nineteen_sites() {
-    // a single 2.4 um MP finger does not fit between the island margin and the VDD rail
+fn driver_places_on_twenty_one_sites() {
+    // four MP fingers of 1.2 um at L = 0.18 um make the island 3.16 um wide, past the
+    // implied nBuLay, so MP takes three fingers of 1.6 um
     let top = Topology::read(&repo().join("cells/ipso_ebufn_fs_4/topology.toml")).unwrap();
     let p = kit_profile();
+    let mp = top.devices.iter().position(|d| d.name == "MP").unwrap();
     let mut widths = Vec::new();
     for fingers in generate::combinations(&top).unwrap() {
-        let mp = top.devices.iter().position(|d| d.name == "MP").unwrap();
         match generate::place(&top, &p, &fingers) {
-            Ok(placed) => widths.push(placed.width),
-            Err(e) => assert!(fingers[mp] == 1 && e.contains("island.lower: strip does not fit"), "{e}"),
+            Ok(placed) => {
+                assert_eq!(fingers[mp], 3);
+                assert!(placed.island.1 - placed.island.0 < 2990);
+                widths.push(placed.width);
+            }
+            Err(e) => assert!(fingers[mp] == 4 && e.contains("implied nBuLay"), "{e}"),
         }
     }
-    assert_eq!(widths.iter().min(), Some(&(19 * 480)));
+    assert_eq!(widths.iter().min(), Some(&(21 * 480)));
 }
 
 /// GatPoly inside a device's Activ.
