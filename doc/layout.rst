@@ -31,7 +31,11 @@ draws its own rectangles to that profile. Values below are for the kit installed
      - NWell at least NW.b1 from both edge stubs, so at least NW.b1 from a neighbour's overhang; one n+ tie to VBIAS
        at the top of the island stack
    * - PWell columns
-     - the NW.b1 gaps on both sides of the island hold NMOS devices, NW.d from every NWell
+     - the NW.b1 gaps on both sides of the island hold NMOS devices, NW.d from every NWell, or NW.d1 in a column
+       that holds thick oxide
+   * - ThickGateOx
+     - one rectangle around the sg13_hv_nmos devices of a cell, TGO.a beyond their Activ and TGO.c beyond their
+       gates
    * - VBIAS pin
      - Metal2, 0.20 um wide, centred at x = 2.40 um, full cell height, over the island
    * - Signal pins
@@ -42,7 +46,9 @@ Placement
 
 The cell has four columns from left to right: the left PWell gap, the island, the right PWell gap and, where a PMOS has
 bulk VDD, the right edge well. Each column has two tiers, below and above the VDD rail. The devices of one column and
-tier form a strip, placed side by side in that order and stacked against the VDD rail.
+tier form a strip, placed side by side in that order and stacked against the VDD rail. A tier may hold a second,
+outer strip (``upper.outer``), which is stacked against the first on the side away from the rail, and a PWell column
+may hold a strip under the rail (``right.rail``, see below).
 
 .. list-table::
    :header-rows: 1
@@ -55,13 +61,14 @@ tier form a strip, placed side by side in that order and stacked against the VDD
    * - PMOS, bulk VDD
      - right edge well, widened inward from the kit stub and tied to VDD under the VDD rail, on the kit's tie position,
        so the tie meets a neighbour's
-   * - NMOS
-     - left or right gap, as the topology says (``left.lower`` and so on)
+   * - NMOS, sg13_lv_nmos or sg13_hv_nmos
+     - left or right gap, as the topology says (``left.lower``, ``right.rail`` and so on)
 
 A PMOS takes the well of the bulk net that the topology and the schematic give it, and its ``place`` names only the
 tier. The topology reader refuses a PMOS with bulk VDD whose source or drain can follow a bus pin or VBIAS once VDD is
 lost: the bus pins, VBIAS, and every net that a PMOS gated by VDD joins to one of them. In the driver these are Z, GP
-(through MPK) and K (through the K PMOS), so MP, MPK, the pass PMOS and the K PMOS are island-only.
+(through MPK) and K (through MKP), so MP, MPK, MTP and MKP are island-only. PS is not among them, because MP is gated
+by GP and not by VDD, so MPS may sit in the edge well.
 
 Neighbours in a strip that share a source or drain net share that diffusion, as in a NAND's series pair. Other
 neighbours are Act.b apart. Every order and diffusion flip of a strip of up to six devices is tried, and a larger strip
@@ -75,17 +82,71 @@ All fingers of a strip have their Activ tops, and so their gate bars, in one lin
 across a shared diffusion keeps its gate 0.14 um instead of 0.11 um from the contact, so that the gate stays Gat.d from
 the neighbour's Activ below the shorter finger. The narrowest finger is 0.30 um, one contact with Cnt.c on both sides.
 
-The PWell gaps are 1.80 um wide, which leaves 1.18 um of Activ between the NW.d spacings. A right strip that is
-longer than that is drawn with horizontal gates, so that its fingers stack up the column with shared diffusion, and the
-gap widens only where even the horizontal strip is too wide. The left column holds one vertical-gate finger per tier
-or a horizontal stack, because the VBIAS pin at x = 2.30 to 2.50 um must lie over the island. A left strip that would
-move the island past x = 2.30 um is refused with the VBIAS message. The gate bars of a horizontal stack reach 0.20 um
-over the neighbouring well, so the island tie keeps 0.36 um from the island edges.
+The PWell gaps are 1.80 um wide, which leaves 1.18 um of Activ between the NW.d spacings. A strip that is longer than
+that is drawn with horizontal gates, so that its fingers stack up the column with shared diffusion, and the right gap
+widens only where even the horizontal strip is too wide. This is also how long channels are drawn: MD of the bias
+cell (L = 2 um) is a 0.30 um wide stack 2.68 um tall, where a vertical finger would need 2.68 um of gap. The left
+column holds one vertical-gate finger per tier or a horizontal stack, because the VBIAS pin at x = 2.30 to 2.50 um
+must lie over the island. A left strip that would move the island past x = 2.30 um is refused with the VBIAS message.
+The gate bars of a horizontal stack reach 0.20 um over the neighbouring well, so the island tie keeps 0.36 um from the
+island edges. The poly bar of a stack covers the full length of each gate, so that a long gate keeps its Gat.c endcap
+on the bar side as well.
+
+A strip under the rail (``right.rail`` or ``left.rail``) is a horizontal stack centred on the VDD rail, and the lower
+and upper strips of its column stack against it. Only a device gated by VDD may sit there, because its gate contact
+lies under the rail and joins it, and its gate must be long enough (0.66 um or more) that its source and drain straps
+keep M1.e from the rail. MDH of the bias cell uses this, which gives the thick-oxide column room for all four devices.
+
+An outer island strip slides along the island to the x at which it stacks nearest the rail, so that its gates pass
+the gate ends of the inner strip. Where it leaves no room for the full-width island tie above it, the tie is drawn in
+the longest stretch beside it that keeps every spacing, with at least two contacts so that its Metal1 meets M1.d.
 
 The island keeps 0.90 um, half of NW.b1, from the top and bottom cell edges, so the islands of two ipso cells
 stacked on different VBIAS nets keep NW.b1 in either flip. It stays narrower than 2.99 um, because the kit's deck
 draws an implied nBuLay under wider NWell and then applies NBL.c and NBL.d between islands. The island tie sits at the
 top of the island, which leaves a Metal1 channel above the upper strip.
+
+Thick oxide
+-----------
+
+Every sg13_hv_nmos of a cell sits in one PWell column, and the topology reader refuses thick oxide in two columns or
+a thick and a thin device in one strip. Its gate must be at least Gat.a3 long. The generator draws one ThickGateOx
+rectangle around all of them, across the tiers and the rail, so the region is never split into pieces that would
+need TGO.e between them. The values below are read from the kit's KLayout deck and checked against its rule file by
+the rules crate's tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Rule
+     - Value (um)
+     - Use
+   * - TGO.a
+     - 0.27
+     - ThickGateOx beyond the thick-oxide Activ
+   * - TGO.c
+     - 0.34
+     - ThickGateOx beyond the thick-oxide gates, which sets the region's sides for horizontal gates
+   * - TGO.b, TGO.d
+     - 0.27, 0.34
+     - from the region to thin-oxide Activ (the substrate ties too) and to thin-oxide gates
+   * - TGO.f
+     - 0.86
+     - least width of the region
+   * - NW.d1
+     - 0.62
+     - NWell to thick-oxide N+ Activ, the margin of a thick-oxide column on both sides
+   * - pSD.j1
+     - 0.40
+     - pSD to a thick-oxide gate, with TGO.b and TGO.a to the tie the floor of a thick-oxide strip
+   * - Gat.a3
+     - 0.45
+     - least gate length of sg13_hv_nmos
+
+A thin-oxide device placed nearer the region than TGO.b (its Activ) or TGO.d (its gate) is refused with a message
+that names the device and the distance, and the combination is listed as not drawn. Magic extracts the devices
+inside the region as sg13_hv_nmos, which ``signoff extract`` and the lvs check show.
 
 Routing
 -------
@@ -143,29 +204,71 @@ ipso_wellbias_1
    * - MB
      - sg13_lv_pmos
      - 2.0 / 0.13
-     - island, lower tier
+     - island, lower
      - VDD to VBIAS, gate GB, bulk VBIAS
    * - MK
      - sg13_lv_pmos
      - 0.5 / 0.13
-     - island, upper tier
-     - VBIAS to GB, gate VDD, bulk VBIAS
+     - island, upper
+     - VBIAS to GB, gate PG, bulk VBIAS
    * - MKN
-     - sg13_lv_nmos
+     - sg13_hv_nmos
+     - 0.3 / 0.45
+     - right, lower
+     - GB to VSS, gate PG
+   * - MGP
+     - sg13_lv_pmos
      - 0.5 / 0.13
-     - right column, upper tier
-     - GB to VSS, gate VDD
+     - edge well, lower
+     - VDD to PG, gate PB, bulk VDD
+   * - MGN
+     - sg13_hv_nmos
+     - 0.3 / 0.45
+     - right, lower
+     - PG to VSS, gate PB
+   * - MDU
+     - sg13_lv_pmos
+     - 2.0 / 0.13, two fingers
+     - edge well, upper
+     - VDD to PB, gate VDD, bulk VDD
+   * - MDH
+     - sg13_hv_nmos
+     - 0.3 / 1.0
+     - right, under the rail
+     - PB to GS, gate VDD
+   * - MDD, MDE
+     - sg13_lv_nmos
+     - 0.3 / 0.13
+     - left, upper
+     - diodes GS to GT to VSS
+   * - MC
+     - sg13_hv_nmos
+     - 1.0 / 1.0
+     - right, upper
+     - gate PB, drain and source VSS
+   * - MD
+     - sg13_lv_nmos
+     - 0.3 / 2.0
+     - left, lower
+     - VDD to VSS, gate GB
 
-The kept option is 13 sites wide (6.24 um, 47.17 um2, two site-rows), which is the floor that the island and its two
-NW.b1 gaps set for any cell with an island. GB crosses the VDD rail on Metal2. The figures come from the folding search
-of ``make views`` and from ``signoff run`` (ipso_wellbias_1.area_um2), both run by .ci/run.
+The four thick-oxide devices share one ThickGateOx region in the right column. MKN and MGN share their VSS diffusion
+in the lower strip, MDH sits under the VDD rail with its gate on the rail, and MC is a single finger 1 um wide in the
+upper strip. The right gap is therefore 2.24 um wide (MC's 1.0 um of Activ and NW.d1 on both sides), against 1.80 um
+for thin oxide. Two fingers of 0.5 um for MC would fit the gap's 0.56 um of Activ room, but the column cannot hold the
+3.06 um stack that they make. MDU needs two fingers, because the edge well holds at most 1.30 um of Activ in a tier.
+
+The kept option is 16 sites wide (7.68 um, 58.06 um2, two site-rows). From left to right the width is taken by the
+kit stub (0.38 um), the left gap (1.80 um), the island with one contacted finger (1.43 um), the thick-oxide right
+gap (2.24 um) and the edge well with MDU's two fingers (1.74 um), 7.59 um in all, rounded up to whole sites. The
+figures come from the folding search of ``make layout`` and from ``signoff run`` (ipso_wellbias_1.area_um2).
 
 ipso_ebufn_fs_4
 ---------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 20 12 20 34
+   :widths: 14 20 14 20 32
 
    * - Device
      - Type
@@ -175,13 +278,18 @@ ipso_ebufn_fs_4
    * - MENP
      - sg13_lv_pmos
      - 0.8 / 0.13
-     - edge well, upper
+     - edge well, lower
      - EN inverter, VDD to EN, gate TE_B, bulk VDD
    * - MENN
      - sg13_lv_nmos
      - 0.5 / 0.13
      - right, upper
      - EN inverter, EN to VSS, gate TE_B
+   * - MENK
+     - sg13_lv_nmos
+     - 0.3 / 1.0
+     - left, upper
+     - EN clamp, EN to VSS, gate K
    * - MNAP, MNEP
      - sg13_lv_pmos
      - 0.8 / 0.13
@@ -206,7 +314,7 @@ ipso_ebufn_fs_4
      - sg13_lv_nmos
      - 1.0 / 0.13
      - right, upper
-     - pass gate, ND to GP, gate VDD
+     - pass gate, ND to GP, gate EN
    * - MTP
      - sg13_lv_pmos
      - 0.8 / 0.13
@@ -216,21 +324,26 @@ ipso_ebufn_fs_4
      - sg13_lv_nmos
      - 0.3 / 0.13
      - right, lower
-     - K to VSS, gate VDD
+     - K to VSS, gate EN
    * - MKP
      - sg13_lv_pmos
      - 0.3 / 0.13
-     - island, lower
+     - island, upper, outer strip
      - Z to K, gate VDD, bulk VBIAS
+   * - MPS
+     - sg13_lv_pmos
+     - 4.8 / 0.13, four fingers
+     - edge well, upper
+     - series pull-up, VDD to PS, gate TE_B, bulk VDD
    * - MP
      - sg13_lv_pmos
-     - 2.4 / 0.13, two fingers
+     - 4.8 / 0.18, three fingers
      - island, lower
-     - VDD to Z, gate GP, bulk VBIAS
+     - PS to Z, gate GP, bulk VBIAS
    * - MN
      - sg13_lv_nmos
-     - 1.6 / 0.13
-     - right, lower
+     - 1.6 / 0.13, two fingers
+     - left, lower
      - Z to VSS, gate GN
    * - MPK
      - sg13_lv_pmos
@@ -238,16 +351,18 @@ ipso_ebufn_fs_4
      - island, upper
      - gate keeper, Z to GP, gate VDD, bulk VBIAS
 
-The NAND pull-ups sit in the island with bulk VBIAS, which the architecture allows for the pre-drivers. Their drains
-share the ND diffusion with the pass PMOS, and the island then holds four gates in its upper strip. The NOR and EN
-inverter pull-ups stay in the VDD edge well. A one-finger MP of 2.4 um does not fit between the island margin and the
-VDD rail, so the folding search keeps MP at two fingers of 1.2 um. Every NMOS sits right of the island, so no net has
-to cross under the VBIAS pin, and the left gap stays empty.
+MP at L = 0.18 um does not fit the island in four fingers of 1.2 um, whose strip of 2.54 um makes the island 3.16 um
+wide, past the 2.99 um at which the kit's deck draws an implied nBuLay, so the folding search keeps three fingers of
+1.6 um (island strip 1.98 um). MKP beside MP would make that strip 2.52 um, and MKP added to the upper strip would
+make it 2.85 um, so MKP takes an outer strip above the upper strip, and the VBIAS tie sits beside it. The upper strip
+holds the NAND pull-ups, MTP and MPK with their shared ND and GP diffusions (2.34 um, island 2.96 um). MPS fills the
+upper tier of the edge well with four fingers of 1.2 um, and MENP shares its VDD diffusion with the NOR pull-ups in
+the lower tier. MN (two fingers of 0.8 um) and MENK (a horizontal stack) sit in the left column, so the right gap
+keeps its least width.
 
-The kept combination is 19 sites wide (9.12 um, 68.95 um2, two site-rows), 2.53 times the area of sg13g2_ebufn_4.
-Against the 13-site floor of a one-finger island, the extra width is taken by the island's four-gate upper strip
-(2.96 um of island against 1.43 um), by the right gap widened to hold the 1.6 um MN finger of the horizontal stack
-(2.22 um against 1.80 um), and by the edge well that holds the NOR and EN inverter pull-ups (1.74 um against the 0.38
-um stub). The island is kept below the 2.99 um at which the kit's deck draws an implied nBuLay, and 0.90 um from the
-top and bottom edges. The figures come from the folding search of ``make views`` and from ``signoff run``
-(ipso_ebufn_fs_4.area_um2), both run by .ci/run.
+The kept combination is 22 sites wide (10.56 um, 79.83 um2, two site-rows), 2.93 times the area of sg13g2_ebufn_4.
+The columns take the kit stub (0.38 um), the left gap (1.80 um), the island (2.96 um), the right gap (1.80 um) and the
+edge well (2.76 um: NW.c, MPS's 2.34 um strip and 0.11 um to the edge), 9.70 um, which places on 21 sites. It does
+not route there, and the right gap is widened by one site, which gives 22. Against the 19 sites of the driver before
+MPS, the edge well grew by 1.02 um and the router took one site. The figures come from the folding search of
+``make layout`` and from ``signoff run`` (ipso_ebufn_fs_4.area_um2).

@@ -309,3 +309,37 @@ fn left_gate_turns_horizontal_one_step_past_the_room() {
     assert_eq!(at.actives[k].width(), rules::nm("NW.b1") - 2 * rules::nm("NW.d"));
     assert!(horizontal(&past, k));
 }
+
+#[test]
+fn outer_strip_stacks_above_the_inner_one_with_the_tie_beside_it() {
+    let top = Topology::read(&repo().join("cells/ipso_ebufn_fs_4/topology.toml")).unwrap();
+    let p = kit_profile();
+    let fingers = generate::combinations(&top).unwrap().into_iter().find(|f| generate::place(&top, &p, f).is_ok()).unwrap();
+    let placed = generate::place(&top, &p, &fingers).unwrap();
+    let active = |name: &str| placed.actives[top.devices.iter().position(|d| d.name == name).unwrap()];
+    let mkp = active("MKP");
+    for inner in ["MNAP", "MNEP", "MTP", "MPK"] {
+        assert!(mkp.y0 >= active(inner).y1 + rules::nm("Act.b"), "MKP {mkp:?} against {inner} {:?}", active(inner));
+    }
+    let well = placed.island_well;
+    let tie: Vec<Rect> = placed
+        .shapes
+        .iter()
+        .filter(|s| s.layer == cellgen::device::NTAP && s.rect.x0 >= well.x0 && s.rect.x1 <= well.x1)
+        .map(|s| s.rect)
+        .collect();
+    assert_eq!(tie.len(), 1, "{tie:?}");
+    let tie = tie[0];
+    assert!(tie.y1 + rules::nm("NW.e") <= well.y1);
+    assert!(tie.y0 < mkp.y1 && tie.y1 > mkp.y0, "the tie {tie:?} is not beside MKP {mkp:?}");
+    assert!(tie.gap(&mkp) >= rules::nm("Act.b"));
+    assert!(tie.width() >= 2 * rules::nm("Cnt.c") + 2 * rules::nm("Cnt.a") + rules::nm("Cnt.b"));
+}
+
+#[test]
+fn outer_strip_without_an_inner_one_is_refused() {
+    let top = case("outer_without_inner.toml");
+    let fingers = generate::combinations(&top).unwrap().remove(0);
+    let message = generate::place(&top, &kit_profile(), &fingers).unwrap_err();
+    assert!(message.contains("island.upper.outer: an outer strip needs an inner one in its tier"), "{message}");
+}
