@@ -97,8 +97,8 @@ and upper strips of its column stack against it. Only a device gated by VDD may 
 lies under the rail and joins it, and its gate must be long enough (0.66 um or more) that its source and drain straps
 keep M1.e from the rail. MDH of the bias cell uses this, which gives the thick-oxide column room for all four devices.
 
-An outer island strip slides along the island to the x at which it stacks nearest the rail, so that its gates pass
-the gate ends of the inner strip. Where it leaves no room for the full-width island tie above it, the tie is drawn in
+An outer island strip slides along the island to the x at which it stacks nearest the rail. Where it does not fit in
+the tier at all, the inner strip is tried in its other orders and gate bar sides. Where it leaves no room for the full-width island tie above it, the tie is drawn in
 the longest stretch beside it that keeps every spacing, with at least two contacts so that its Metal1 meets M1.d.
 
 The island keeps 0.90 um, half of NW.b1, from the top and bottom cell edges, so the islands of two ipso cells
@@ -109,8 +109,8 @@ top of the island, which leaves a Metal1 channel above the upper strip.
 Thick oxide
 -----------
 
-Every sg13_hv_nmos of a cell sits in one PWell column, and the topology reader refuses thick oxide in two columns or
-a thick and a thin device in one strip. Its gate must be at least Gat.a3 long. The generator draws one ThickGateOx
+Every sg13_hv_nmos of a cell sits in one PWell column. The topology reader refuses thick oxide in two columns, and the
+placer refuses a thick and a thin device in one strip. Its gate must be at least Gat.a3 long. The generator draws one ThickGateOx
 rectangle around all of them, across the tiers and the rail, so the region is never split into pieces that would
 need TGO.e between them. The values below are read from the kit's KLayout deck and checked against its rule file by
 the rules crate's tests.

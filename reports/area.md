@@ -6,8 +6,8 @@ Every ipso cell is placed on the double-height site ipso_dbl, which spans two ki
 
 | Cell | Width (um) | Sites | Site-rows | Area (um2) | Area / sg13g2_ebufn_4 |
 |---|---|---|---|---|---|
-| ipso_wellbias_1 | 6.24 | 13 | 2 | 47.17 | 1.73 |
-| ipso_ebufn_fs_4 | 9.12 | 19 | 2 | 68.95 | 2.53 |
+| ipso_wellbias_1 | 7.68 | 16 | 2 | 58.06 | 2.13 |
+| ipso_ebufn_fs_4 | 10.56 | 22 | 2 | 79.83 | 2.93 |
 | sg13g2_einvn_2 | 4.32 | 9 | 1 | 16.33 | 0.60 |
 | sg13g2_ebufn_2 | 4.80 | 10 | 1 | 18.14 | 0.67 |
 | sg13g2_mux2_1 | 4.80 | 10 | 1 | 18.14 | 0.67 |
