@@ -714,7 +714,7 @@ before (the driver of the third study) and after the sizing below. Delays in ps,
 
 The before figures are the same deck run with ngspice on the third study's driver. The after figures are those
 of the signoff runs. They meet enable_glitch and enable_crowbar at all nine points (20.5 to 27.9 mV and 3.19 to
-6.69 fC, the highest at ff, 125 C), and bus_push stands in signoff/pending.
+6.69 fC, the highest at ff, 125 C). bus_push failed on that driver and is met by the MPS gate change below.
 
 The sizing that won back the delay widens MPS from 4.8 to 9.6 um (8 fingers), the NAND pull-downs MNAN and MNEN
 from 1.1 to 2.2 um, the pass NMOS MTN from 1 to 2 um and MENP from 0.8 to 1.6 um. MP keeps its 4.8 um at
@@ -732,3 +732,59 @@ with PS higher still (1.48 V at tt before the sizing). The kit never swings its 
 edge, so it pushes only 47 mV there, and its 153 mV comes from A falling while it is disabled. A study with MPS
 moved between MP and Z, in the island, cut the push to 91 mV at tt (ratio 0.59) at a cost of 17 ps of A to Z
 rise and 4.8 um more PMOS in the island. That change is not made.
+
+MPS is now gated by a node G instead of TE_B itself. MGD, an NMOS diode from TE_B (0.3/0.13 um), charges G to
+TE_B less a threshold, and MGE, an NMOS gated by EN (0.5/0.13 um), pulls G to VSS while the driver is enabled.
+At the disable edge G reaches only about 0.75 V within the first nanosecond, so MPS stays weakly on and holds PS at
+VDD while GP rises, and MP's gate charge goes into the supply instead of the bus. G then creeps up through the
+diode's subthreshold current to about 0.2 V below TE_B (1.02 V at tt, 25 C, 1.11 V at ff, 125 C with TE_B at
+VDD), so MPS is cut in the held state at every rail voltage, and a live disabled driver does not hold it hard on.
+G draws nothing from TE_B but gate leakage, and with a dead rail the two NMOS sit in the PWell with their junctions
+reverse-biased, so no path opens from TE_B into the rail. The cost is the disable with A high: the output current
+now falls with GP instead of with MPS, so ``dis_high_ps`` grows from 39 to 327 ps at tt, 25 C (476 ps at ss, 237 ps
+at ff), against 25 ps for sg13g2_ebufn_4. The enable with A high slows by 7 ps, because MPS now turns on after EN.
+
+Results on the schematics with the MPS gate change, from the signoff runs of the edges bench at 25 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - push_mv
+     - 72.6
+     - 63.1
+     - 83.2
+   * - kit_push_mv
+     - 153
+     - 127
+     - 181
+   * - push_ratio
+     - 0.476
+     - 0.496
+     - 0.460
+   * - dis_high_ps
+     - 327
+     - 476
+     - 237
+   * - en_rise_ps
+     - 185
+     - 277
+     - 133
+   * - glitch_mv
+     - 21.8
+     - 19.9
+     - 24.5
+   * - crowbar_fc
+     - 5.17
+     - 5.24
+     - 5.79
+
+At -40 and 125 C push_ratio lies between 0.43 and 0.50 at every corner, enable_glitch between 19.9 and 29.8 mV and
+enable_crowbar between 5.17 and 7.51 fC (ff, 125 C). The held back-feed sweep, run up and down, peaks at 4.53 nA
+at tt, 25 C (3.79 nA before) and 1,019 nA at ff, 125 C (931 nA before), both at the bias cell's window near
+0.7 to 0.8 V, and the two directions agree. pd_leak_typ is unchanged at 2.89 nA, and the 30 mismatch samples lie
+between 2.57 and 3.12 nA, because MPS is on in the powerdown bench as before.

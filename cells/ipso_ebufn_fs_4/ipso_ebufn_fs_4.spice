@@ -22,8 +22,13 @@ MTN GP EN ND VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 MTP GP K ND VBIAS sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 MKN K EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MKP K VDD Z VBIAS sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+* MPS gate
+* G sits a threshold below TE_B while disabled, so a live MPS stays weakly on and holds PS at VDD while GP rises.
+* A dead rail below G less a PMOS threshold still leaves MPS cut while TE_B is held high.
+MGD TE_B TE_B G VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MGE G EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * output stage
-MPS PS TE_B VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=8 m=1
+MPS PS G VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=8 m=1
 MP Z GP PS VBIAS sg13_lv_pmos w=4.8u l=0.18u ng=4 m=1
 MN Z GN VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
 * gate keeper
