@@ -795,57 +795,110 @@ moved between MP and Z, in the island, cut the push to 91 mV at tt (ratio 0.59) 
 rise and 4.8 um more PMOS in the island. That change is not made.
 
 MPS is now gated by a node G instead of TE_B itself. MGD, an NMOS diode from TE_B (0.3/0.13 um), charges G to
-TE_B less a threshold, and MGE, an NMOS gated by EN (0.5/0.13 um), pulls G to VSS while the driver is enabled.
-At the disable edge G reaches only about 0.75 V within the first nanosecond, so MPS stays weakly on and holds PS at
+TE_B less a threshold, and MGE, an NMOS gated by ENF (0.5/0.13 um), pulls G to VSS while the driver is enabled.
+At the disable edge G reaches only about 0.6 V within the first nanosecond, so MPS stays weakly on and holds PS at
 VDD while GP rises, and MP's gate charge goes into the supply instead of the bus. G then creeps up through the
 diode's subthreshold current to about 0.2 V below TE_B (1.02 V at tt, 25 C, 1.11 V at ff, 125 C with TE_B at
 VDD), so MPS is cut in the held state at every rail voltage, and a live disabled driver does not hold it hard on.
 G draws nothing from TE_B but gate leakage, and with a dead rail the two NMOS sit in the PWell with their junctions
-reverse-biased, so no path opens from TE_B into the rail. The cost is the disable with A high: the output current
-now falls with GP instead of with MPS, so ``dis_high_ps`` grows from 39 to 327 ps at tt, 25 C (476 ps at ss, 237 ps
-at ff), against 25 ps for sg13g2_ebufn_4. The enable with A high slows by 7 ps, because MPS now turns on after EN.
+reverse-biased, so no path opens from TE_B into the rail.
 
-Results on the schematics with the MPS gate change, from the signoff runs of the edges bench at 25 C.
+With G the output current falls with GP instead of with MPS, and with the first sizing ``dis_high_ps`` grew from
+39 to 327 ps at tt, 25 C (476 ps at ss, 237 ps at ff), against 25 ps for sg13g2_ebufn_4. GP then waited for three
+stages in turn. EN fell slowly through MENN (0.5 um against MNEN, MTN, MKN and MGE), ND rose only after EN through
+MNEP alone, and by then MTN and MKN were off, so MTP (0.8 um, in the island) charged MP's gate from about -0.17 V,
+where the falling EN and PS had coupled it. We shortened all three without growing the island:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 14 14
+   :widths: 14 40 46
+
+   * - Device
+     - Change
+     - Effect at the disable edge
+   * - MFP, MFN
+     - new inverter from TE_B to ENF, PMOS 1/0.13 um with bulk VDD, NMOS 1.5/0.13 um
+     - ENF drives MNEP, MNEN, MNEV and MGE and falls well before EN
+   * - MNEV
+     - new PMOS from VDD to ND, gate ENF, 1.6/0.13 um, bulk VDD in the edge well
+     - ND is no longer charged by the island's MNEP alone
+   * - MNT
+     - new NMOS from VDD to ND, gate TE_B, 1/0.13 um
+     - ND starts rising with TE_B itself, one inverter before ENF
+   * - MENN
+     - 0.5/0.13 um to 0.15/0.3 um
+     - EN now falls after ND has risen, so MTN and MKN hold the pass gate open and GP follows ND
+
+MNEP, MNEN and MGE keep their sizes and move from EN to ENF. EN keeps MTN, MKN and the MENK clamp. The slow EN
+fall is harmless because MTN only passes ND, which is already high, and MKN only holds K at VSS, where it sits
+while the driver is live. With a dead rail ND sits at VDD through MNEP and MNEV, MTN and MTP are off, so MNT and
+MNEV open no path from the bus, and TE_B sees only gates. The A to Z rise slows from 129 to 133 ps and the enable with A
+high from 185 to 207 ps at tt, 25 C, because ND carries the drains of MNEV and MNT. The island is unchanged, and the PWell gaps
+gain 2.5 um of NMOS, the edge well 2.6 um of PMOS.
+
+Results on the schematics at 25 C, from the signoff runs of the edges bench with ``--schematic`` (first G sizing
+before, the present driver after).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 12 12 12 12
 
    * - Figure
-     - tt
-     - ss
-     - ff
-   * - push_mv
-     - 72.6
-     - 63.1
-     - 83.2
-   * - kit_push_mv
-     - 153
-     - 127
-     - 181
-   * - push_ratio
-     - 0.476
-     - 0.496
-     - 0.460
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
    * - dis_high_ps
      - 327
+     - 75.2
      - 476
+     - 102
      - 237
+     - 58.1
    * - en_rise_ps
      - 185
+     - 207
      - 277
+     - 313
      - 133
+     - 147
+   * - push_mv
+     - 72.6
+     - 87.6
+     - 63.1
+     - 73.8
+     - 83.2
+     - 100
+   * - push_ratio
+     - 0.476
+     - 0.574
+     - 0.496
+     - 0.580
+     - 0.460
+     - 0.554
    * - glitch_mv
      - 21.8
+     - 20.7
      - 19.9
+     - 18.6
      - 24.5
+     - 23.7
    * - crowbar_fc
      - 5.17
+     - 5.01
      - 5.24
+     - 5.17
      - 5.79
+     - 5.54
 
-At -40 and 125 C push_ratio lies between 0.43 and 0.50 at every corner, enable_glitch between 19.9 and 29.8 mV and
-enable_crowbar between 5.17 and 7.51 fC (ff, 125 C). The held back-feed sweep, run up and down, peaks at 4.53 nA
-at tt, 25 C (3.79 nA before) and 1,019 nA at ff, 125 C (931 nA before), both at the bias cell's window near
-0.7 to 0.8 V, and the two directions agree. pd_leak_typ is unchanged at 2.89 nA, and the 30 mismatch samples lie
-between 2.57 and 3.12 nA, because MPS is on in the powerdown bench as before.
+Over -40 to 125 C ``dis_high_ps`` lies between 73.6 and 81.3 ps at tt, 99.1 and 109 ps at ss and 56.4 and 63.8 ps
+at ff, about three times the kit's (24.9 ps at tt, 25 C). bus_push is met at every corner and temperature (0.538 to 0.588, the highest
+at ss, 125 C), enable_glitch lies between 18.6 and 30.3 mV and enable_crowbar between 5.01 and 7.16 fC (both
+highest at ff, 125 C).
+
+The power-down rows are unchanged in substance, from the signoff runs of powerdown, backfeed, floathold,
+floatpulse and wellbias on the schematics at tt, ss and ff. pd_leak_typ is 2.92 nA at tt (2.89 nA before), the
+30 mismatch samples lie between 2.67 and 3.30 nA, the held back-feed sweep peaks at 4.53 nA at tt, 25 C and
+1,019 nA at ff, 125 C as before, and float_hold stays at 5.61 mV or less.
