@@ -826,7 +826,7 @@ where the falling EN and PS had coupled it. We shortened all three without growi
      - new NMOS from VDD to ND, gate TE_B, 1/0.13 um
      - ND starts rising with TE_B itself, one inverter before ENF
    * - MENN
-     - 0.5/0.13 um to 0.15/0.3 um
+     - 0.5/0.13 um to 0.3/0.6 um (the same W/L with a finger the generator draws)
      - EN now falls after ND has risen, so MTN and MKN hold the pass gate open and GP follows ND
 
 MNEP, MNEN and MGE keep their sizes and move from EN to ENF. EN keeps MTN, MKN and the MENK clamp. The slow EN

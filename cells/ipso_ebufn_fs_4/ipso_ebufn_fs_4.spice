@@ -4,7 +4,7 @@
 * MENN is kept weak so that EN falls late at the disable edge. MTN and MKN then hold the pass gate
 * fully open while ND rises, and GP follows ND instead of waiting for MTP alone.
 MENP EN TE_B VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
-MENN EN TE_B VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
+MENN EN TE_B VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 m=1
 * ENF inverter
 MFP ENF TE_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 MFN ENF TE_B VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
