@@ -1,44 +1,29 @@
 * ipso_ebufn_fs_4: fail-safe three-state buffer, Z = A while TE_B is low, output PMOS in the VBIAS island
 .subckt ipso_ebufn_fs_4 A TE_B Z VBIAS VDD VSS
 * EN inverter
-* MENN is kept weak so that EN falls late at the disable edge. MTN and MKN then hold the pass gate
-* fully open while ND rises, and GP follows ND instead of waiting for MTP alone.
-MENP EN TE_B VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
-MENN EN TE_B VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 m=1
-* ENF inverter
-MFP ENF TE_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-MFN ENF TE_B VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+MENP EN TE_B VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+MENN EN TE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * EN clamp
 * K sits at Z only while the rail is dead, so this pulls EN to VSS there and shuts MTN and MKN.
 * Keep it long: at the live enable edge MENP has to overpower it while K is still high.
 MENK EN K VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 m=1
 * NAND pre-driver
 MNAP ND A VDD VBIAS sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-MNEP ND ENF VDD VBIAS sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-MNEV ND ENF VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
-MNAN ND A NS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 m=1
-MNEN NS ENF VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 m=1
-* ND pull-up at the TE_B edge
-* It starts ND one inverter delay before ENF. With a dead rail ND sits at VDD and the pass gate is off,
-* so the bus has no path through it.
-MNT VDD TE_B ND VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+MNEP ND EN VDD VBIAS sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+MNAN ND A NS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 m=1
+MNEN NS EN VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 m=1
 * NOR pre-driver
 MRTP RS TE_B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 MRAP GN A RS VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 MRAN GN A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MRTN GN TE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * pass gate and K generator
-MTN GP EN ND VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+MTN GP EN ND VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 MTP GP K ND VBIAS sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 MKN K EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MKP K VDD Z VBIAS sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* MPS gate
-* G sits a threshold below TE_B while disabled, so a live MPS stays weakly on and holds PS at VDD while GP rises.
-* A dead rail below G less a PMOS threshold still leaves MPS cut while TE_B is held high.
-MGD TE_B TE_B G VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MGE G ENF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * output stage
-MPS PS G VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=8 m=1
+MPS PS TE_B VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 m=1
 MP Z GP PS VBIAS sg13_lv_pmos w=4.8u l=0.18u ng=4 m=1
 MN Z GN VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
 * gate keeper
