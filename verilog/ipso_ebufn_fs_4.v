@@ -14,8 +14,8 @@ module ipso_ebufn_fs_4 (A, TE_B, Z, VBIAS, VDD, VSS);
   assign Z = (TE_B) ? 1'bz : (A);
 
   specify
-    (A => Z) = (0.1300, 0.1198);
-    (TE_B => Z) = (0.1763, 0.1219, 0.0371, 0.1763, 0.1112, 0.1219);
+    (A => Z) = (0.1835, 0.1492);
+    (TE_B => Z) = (0.2880, 0.1367, 0.0427, 0.2880, 0.0346, 0.1367);
   endspecify
 endmodule
 `endcelldefine

@@ -13,3 +13,5 @@ TE_B = 1.2
 gp = 1.2
 gn = 0.0
 k = 0.0
+# MPS and MP both off; PS leaks up to VDD through MPS
+ps = 1.2
