@@ -84,7 +84,7 @@ max_capacitance              the largest index load, 300 fF
 
 The disable figures are the only timing that signoff does not simulate again. crates/charz/tests/second_simulation.rs
 compares both at one index point with a deck of its own (tests/cases/charz/disable.sp), which holds Z with an ideal
-source, and the 0 to Z and 1 to Z delays differ by a factor of three there, so a swapped edge fails it. The Z
+source, and the 0 to Z and 1 to Z delays differ by 45% there on the schematic (38.1 and 26.2 ps at its index point), so a swapped edge fails it. The Z
 capacitance is compared with a hand sum of the junction, overlap and fringe charges of the devices on Z and the
 wiring capacitances to Z (crates/views/tests/z_capacitance.rs). The test reads those devices, their geometry and the
 wiring from the extraction of the current layout (build/extracted/ipso_ebufn_fs_4.spice), so ``make test`` builds
@@ -102,9 +102,8 @@ the enable tables, 0z and 1z the disable tables, and 01 and 10 repeat the enable
 Results
 -------
 
-The figures below are at tt, input slew 18.6 ps and load 39 fF, from the charz run of ``make characterise`` on
-commit 6ec717d. The CI run of .ci/run on a clean clone of commit 2e9280d (8 cores) built both files again, and
-signoff's rebuilt check found them equal to the committed ones. Our cell is read from lib/ipso_rail_tt_1p20V_25C.lib and the kit's cells from
+The figures below are at tt, input slew 18.6 ps and load 39 fF, from the Liberty files that the CI run of .ci/run
+on a clean clone of commit CIREV built, whose rebuilt check found them equal to the committed ones. Our cell is read from lib/ipso_rail_tt_1p20V_25C.lib and the kit's cells from
 lib/kit_sg13g2_tt_1p20V_25C.lib. Both come from the same decks and definitions on the netlists that
 ``signoff extract`` writes, so the charz columns stand on the same footing. The kit's published
 sg13g2_stdcell_typ_1p20V_25C.lib comes from another characteriser and is kept as a further column. Its tables are
@@ -117,24 +116,27 @@ this reads the index at 47.8 fF for Z rising and 53.5 fF for Z falling.
 Figure                         ipso_ebufn_fs_4, sg13g2_ebufn_4,  sg13g2_ebufn_4,
                                charz            charz            published
 ============================== ================ ================ =================
-A to Z, Z rising               130.0 ps         129.2 ps         133.0 ps
-A to Z, Z falling              119.8 ps         125.8 ps         131.5 ps
-A to Z, rise plus fall energy  38.5 fJ          36.1 fJ          35.5 fJ
-TE_B to Z enable, Z rising     176.3 ps         86.7 ps          91.2 ps
-TE_B to Z enable, Z falling    121.9 ps         110.0 ps         147.5 ps
-TE_B to Z disable, 0 to Z      37.1 ps          48.0 ps          53.1 ps
-TE_B to Z disable, 1 to Z      111.2 ps         23.6 ps          28.8 ps
-Z pin capacitance              6.31 fF          10.5 fF          11.7 fF
-leakage, mean of the states    325 pW           346 pW           376 pW
+A to Z, Z rising               183.5 ps         129.2 ps         133.0 ps
+A to Z, Z falling              149.2 ps         125.8 ps         131.5 ps
+A to Z, rise plus fall energy  57.7 fJ          36.1 fJ          35.5 fJ
+TE_B to Z enable, Z rising     288.0 ps         86.7 ps          91.2 ps
+TE_B to Z enable, Z falling    136.7 ps         110.0 ps         147.5 ps
+TE_B to Z disable, 0 to Z      42.7 ps          48.0 ps          53.1 ps
+TE_B to Z disable, 1 to Z      34.6 ps          23.6 ps          28.8 ps
+Z pin capacitance              7.61 fF          10.5 fF          11.7 fF
+leakage, mean of the states    400 pW           346 pW           376 pW
 ============================== ================ ================ =================
 
-On the same footing our A to Z delays are within 1% (Z rising) and 5% faster (Z falling) than sg13g2_ebufn_4, and
-the A to Z energy is 7% higher. The enable delay is longer than the kit's because TE_B passes the EN inverter and
-the NAND or the NOR before MP or MN turns on. The published disable figures follow the other characteriser's own
-definition, which its Liberty file does not state. Our 1 to Z disable is 4.7 times that of sg13g2_ebufn_4. Its
-cause has not been probed. In our circuit MP turns off only after TE_B has passed the EN inverter, the NAND and the
-pass gate to GP, while MN is turned off by the NOR alone (0 to Z in 37.1 ps). The published Z capacitance is the mean of 8.8 fF rising and
-14.5 fF falling, where charz finds 10.5 fF on both edges with the driver off.
+The drawn driver pays for closing the back-feed windows in delay. On the same footing its A to Z rise is 42% and
+its fall 19% longer than sg13g2_ebufn_4's. The rise runs through MPS in series with MP, whose L of 0.18 um alone
+cost about 29 ps in the keeper-path study; the cause of the slower fall has not been probed. The A to Z energy is
+60% higher. The enable with Z
+rising is 3.3 times the kit's, because TE_B passes the EN inverter, the NAND and the pass gate before MP turns on,
+where the kit only switches its series PMOS. The 1 to Z disable is 1.5 times the kit's: MPS, gated by TE_B,
+cuts the pull-up at once. The Specification, section Live edges, gives a sizing and two circuit changes that win most
+of this back on the schematic and are not drawn yet. The published disable figures follow the other
+characteriser's own definition, which its Liberty file does not state. The published Z capacitance is the mean
+of 8.8 fF rising and 14.5 fF falling, where charz finds 10.5 fF on both edges with the driver off.
 
 sg13g2_ebufn_2, which the power-down benches set beside ours, and sg13g2_einvn_2, the kit cell that ipso_einvn_fs_2
 will be compared with, are compared in the same way.

@@ -3,10 +3,11 @@ Design review
 
 This is the project's own record of the failing cases found by reviewing the plan, each with the fix that the design
 takes (or the reason there is none) and the test or run that covers it. Rows 1 to 10 are the findings of the design
-review of the first plan, rows P1 to P3 those of the review of the placement change, and rows B1 to B5 those of
-the review of the back-feed finding. At this point the layout generator, the layouts of the well-bias cell
+review of the first plan, rows P1 to P3 those of the review of the placement change, rows B1 to B5 those of
+the review of the back-feed finding, and rows S1 to S5 and C1 to C5 those of the review of the back-feed circuit.
+At this point the layout generator, the layouts of the well-bias cell
 ipso_wellbias_1 and the driver ipso_ebufn_fs_4, their Liberty and Verilog views and the power-down benches exist
-(doc/specification.rst), and every cell, bench, fault and block run that is not built yet has its own row in
+(see the Specification), and every cell, bench, fault and block run that is not built yet has its own row in
 signoff/pending.
 
 Cases from the first review
@@ -29,8 +30,8 @@ Cases from the first review
      - The typical limit is 5 nA with a written reason, and the worst-case limit is 2000 nA. The kit figure for
        comparison is corrected to 0.12 to 0.28 nA (the kit Liberty's unit is 1 pW), and the leakage breakdown no longer
        names MB as the main path.
-     - powerdown bench, rows pd_leak_typ and pd_leak_max at every corner and temperature, both met (2.36 nA at tt,
-       25 C and 388 nA at ff, 125 C, doc/specification.rst).
+     - powerdown bench, rows pd_leak_typ and pd_leak_max at every corner and temperature, both met (2.74 nA at tt,
+       25 C and 309 nA at ff, 125 C, Specification, Results).
    * - 2
      - With VDD floating, subthreshold current through MP charged the rail. On a rail of 1 pF and 1 GOhm a 400 ns pulse
        at ff, 125 C lifted VDD to 253 mV and the second bit to 165 mV. With the bus held high the rail settled at 0.26 V
@@ -39,19 +40,18 @@ Cases from the first review
      - The dead rail is modelled as 10 pF in parallel with 1,000 kit inverters, the pulse train is stated (20 ns rise, 1
        us high, five pulses), and the float rows run at -40, 25 and 125 C. On that model the concept rail peaked at 4 mV
        (tt, 25 C) and 19 mV (ff, 125 C).
-     - floatpulse bench, rows float_vdd and float_out at every corner and temperature, both met (at most 20.4 mV
-       and 12.4 mV).
+     - floatpulse bench, rows float_vdd and float_out at every corner and temperature, both met (at most 5.3 mV
+       and 16.7 mV).
    * - 3
      - The supply of a live block is removed while the bus is high. On the small rail model the rail sagged only to
        0.38 V (tt, 25 C) and 0.55 V (125 C), and the second bit rose to 0.53 V. The planned bench started with VDD at
        0 V and missed the case.
      - high
-     - None found. On the floatpulse rail model the rail settled at 0.81 to 0.92 V with the plain gate keeper and with a
-       reverse-current comparator on MB, and at 0.81 V (tt, 25 C) with MB removed, because the current flows through MP
-       in weak inversion. A VDD-level detector was not simulated and would have no margin below the lowest live VDD. The
-       case stays open in the ipso-rail architecture, section "Supply removed while the bus is high", with candidates.
-     - floatremoval bench, row float_removal. It fails at every corner and temperature (0.82 to 1.13 V with the bus
-       high against 3 mV or less with it low) and stays in signoff/pending until a fix is shown to work.
+     - At first none. The plain gate keeper, a reverse-current comparator on MB and MB removed all left the rail at
+       0.81 to 0.92 V, because the current flows through MP in weak inversion. The drawn cells now cut the MP branch
+       with MPS, gated by TE_B, and block MB with a VDD detector until VDD is near the bus (rows S1 to C5 below).
+     - floatremoval bench, row float_removal. Met at eight of the nine points (5.0 mV or less). It fails at ss -40 C
+       (432 mV) and stays in signoff/pending.
    * - 4
      - With the pass PMOS gate on Z, a disabled driver left GP one NMOS threshold below VDD while the bus was high. A
        bus at 1.32 V then pushed 15 to 35 uA into a live 1.08 V rail for microseconds, and bus turnaround drew 119 uA
@@ -80,7 +80,7 @@ Cases from the first review
        characterisation makes one ngspice run per index point for every arc. The budget has an install row and a target
        of 50 minutes on 2 cores, measured with taskset.
      - .ci/run prints a time stamp per step. The folding search makes one DRC run per cell, and crates/charz makes 51
-       ngspice runs per corner for the two cells (doc/characterisation.rst), which the characterisation step of CI
+       ngspice runs per corner for the two cells (see Characterisation), which the characterisation step of CI
        times.
    * - 7
      - Two NW.b1 gaps of 1.8 um, the edge NWell and a one-finger island make every cell with an island at least 13 sites
@@ -161,7 +161,7 @@ Cases from the review of the placement change
 ---------------------------------------------
 
 The generator as first built placed one device per column and tier and could not place the driver. The placement now
-works in strips (doc/layout.rst), and the review of that change found the three cases below.
+works in strips (see Cell layout), and the review of that change found the three cases below.
 
 .. list-table::
    :header-rows: 1
@@ -224,9 +224,8 @@ the five cases below.
      - high
      - float_hold is judged by the rail's first stable operating point above 0 V, from the net current into the
        rail against its voltage, and a transient with no fixed window confirms it.
-     - floathold bench, row float_hold. It fails at tt -40 C (243 mV), ff -40 C (285 mV) and ff 25 C (267 mV), and
-       the sweep and the transient agree within 0.3 mV at every point. crates/benchpost tests the crossing picker
-       and the settling rule.
+     - floathold bench, row float_hold, met at every point on the drawn cells (5.3 mV at most, ff 125 C).
+       crates/benchpost tests the crossing picker and the settling rule.
    * - B2
      - The rule of use hides the gate-keeper fault. With TE_B held high on the TE_B series variant and MPK removed,
        the rail read 3 to 13 mV, against 0.81 to 0.92 V with TE_B at 0 V.
@@ -239,8 +238,8 @@ the five cases below.
        weaker keeper that cut the keeper path raised the MP branch from 10.4 to 18.6 uA.
      - high
      - Every candidate is judged in both control states.
-     - backfeed bench, held and dead-core sweeps for every bus cell. Both fail for ipso_ebufn_fs_4 (26.5 uA held
-       and 1.32 uA dead-core at tt, 25 C), which stays in signoff/pending.
+     - backfeed bench, held and dead-core sweeps for every bus cell, both met on the drawn cells (2.6 nA held and
+       2.7 nA dead-core at tt, 25 C).
    * - B4
      - The back-feed figure left out current from the pin to VSS through the K generator, 6.8 uA at 0.62 V at tt
        while the current into the rail was 22.6 nA.
@@ -256,3 +255,82 @@ the five cases below.
      - The dead-core sweep runs from 0 V to 0.4 V only. Above that, only the rule of use or a rail-valid detector
        protects the bus.
      - backfeed bench, dead-core sweep from 0 V to 0.4 V.
+
+Cases from the review of the back-feed circuit
+----------------------------------------------
+
+A schematic study found a driver (a series PMOS MPS, MP doubled, the pass NMOS and the K pull-down gated by EN) and a
+bias cell (a VDD detector, MK and MKN as an inverter from VBIAS, a rail discharge MD) that met every power-down row on
+the schematic. Its own runs showed five gaps in the benches (S1 to S5), and a review of it found three faults in the
+circuit (C1 to C3). A second study of the bias cell found C4 and C5. The drawn cells take the third study's driver
+(with MENK, MP at L = 0.18 um and MPS in the VDD edge well) and the second study's bias cell (thick-oxide MGN, MKN
+and MC), with MD drawn at 0.3/2 um. The figures in the last column are from the signoff run named in the Results
+section of the Specification, on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - S1
+     - A detector that never tripped passed the back-feed row, because nothing checked that VBIAS follows a live VDD.
+     - high
+     - Row bias_live: VBIAS within 10 mV of a live VDD with the bus at 0 V and at VDD and the driver enabled and
+       disabled, and after a 1 us power-up ramp.
+     - wellbias bench, row bias_live, and the fault detector_stuck (MDH removed), which must fail it. Met at every point (at most 8.4 uV, ff 125 C).
+   * - S2
+     - A bias cell with hysteresis passed the upward back-feed sweep while the removal bench held the rail at 525 to
+       688 mV.
+     - high
+     - The held state is swept from 0 V to VDD and back down in one DC sweep, so the way down starts from the state
+       of the way up.
+     - backfeed bench, held sweep up and down; the second simulation compares the two directions at 0.1 V and 1.1 V.
+       Met. On the extracted netlists only ss -40 C peaks on the way down (1.59 nA at 0.33 V), the effect that fails float_removal there.
+   * - S3
+     - No swept row held the dead core enabled (TE_B at 0 V, A at the rail), the state of floathold and floatpulse.
+     - medium
+     - A third control state of the backfeed bench, swept from 0 V to 0.4 V, at the same limits.
+     - backfeed bench, figure pin_on_na. Met: 2.74 nA at tt 25 C, 314 nA at ff 125 C.
+   * - S4
+     - Figures below 1 in their unit (float_hold 0.79 mV) read as "not measured".
+     - medium
+     - Such figures are listed in the bench's as_printed.
+     - as_printed of the wellbias, floatpulse, floathold, backfeed and floatremoval benches in signoff/ipso.toml.
+   * - S5
+     - The floatremoval transient set no maximum step, so a rail that snapped down stopped 3 of 9 runs.
+     - medium
+     - Gear integration with a step of at most 1 us (2 us still stopped runs at ff 25 C and ff -40 C).
+     - floatremoval bench, all nine runs complete.
+   * - C1
+     - The study's bias cell drew 24.5 nA from a live VDD at tt 25 C and 3,092 nA at ff 125 C through the PG
+       inverter, because PB only falls to the diode level.
+     - high
+     - MGN and MKN are thick-oxide NMOS, which stay off at the diode level, judged together with the held sweep.
+     - rows bias_quiescent_typ and bias_quiescent with the backfeed rows. Both met: 0.204 nA at tt 25 C and 94.8 nA at ff 125 C, with the held back-feed peak at 2.6 nA and 666 nA.
+   * - C2
+     - Under mismatch the study's driver drew up to 5.29 nA in the powerdown bench, 9 of 30 samples above 5 nA.
+     - high
+     - MP at L = 0.18 um, and MPS with bulk VDD in the edge well.
+     - row pd_leak_mc, 30 samples at tt 25 C. Met: 2.50 to 3.11 nA.
+   * - C3
+     - At ss -40 C a 1 us power-up ramp coupled PB high and kept MB off for about 400 us.
+     - high
+     - MC, a thick-oxide capacitor, holds PB near VSS during the ramp.
+     - the power-up case of bias_live. Met: at every point VBIAS is within 10 mV of VDD 0.22 to 0.72 us before the ramp ends.
+   * - C4
+     - With the dead core enabled the driver drew 402 nA at tt 25 C and 5,629 nA at ff 125 C through the keeper
+       paths.
+     - high
+     - MENK pulls EN to VSS while K sits at Z, so MTN and MKN stay off in a dead core.
+     - backfeed bench, enabled dead-core state. Met: 2.74 nA at tt 25 C, 314 nA at ff 125 C.
+   * - C5
+     - At ss -40 C the rail with the bus low was still falling after 1.6 s, so a transient cannot decide
+       float_removal there.
+     - medium
+     - float_removal compares the highest stable zeros of the downward net-current sweeps with the bus high and low,
+       and the transient confirms them where it settles.
+     - floatremoval bench. Fails at ss -40 C (432 mV, the bus-high rail held at 0.44 V by MB, which the cold detector leaves on), listed in signoff/pending. The other eight points lie at 5.0 mV or less.

@@ -292,8 +292,10 @@ schematics, and each comparison also runs a broken copy that must disagree by mo
 Results
 -------
 
-All figures below are from the signoff run of .ci/run on a clean clone of commit acb6268 (2026-12-20), read from the run folders
-under build/signoff/ipso/spec. Currents are in nA and voltages in mV. The first table holds the locked rows.
+All figures below are from the signoff run of .ci/run on a clean clone of commit CIREV, read from the run folders
+under build/signoff/ipso/spec. They hold the drawn cells on their extracted netlists: the driver with MPS gated by
+TE_B and the bias cell with the thick-oxide detector (see Cell layout). Currents are in nA and voltages in mV. The
+first table holds the locked rows.
 
 .. list-table::
    :header-rows: 1
@@ -309,285 +311,271 @@ under build/signoff/ipso/spec. Currents are in nA and voltages in mV. The first 
      - out_rise_mv
    * - tt
      - -40
-     - 0.221
+     - 0.463
      - 3.53e7
-     - 0.0064
-     - 1.27
-     - 1182
-     - 7.01
-   * - tt
-     - 25
-     - 2.36
-     - 2.93e7
-     - 0.080
-     - 3.13
-     - 1180
-     - 8.78
-   * - tt
-     - 125
-     - 45.0
-     - 3.20e7
-     - 4.92
-     - 5.31
-     - 1176
-     - 11.0
-   * - ss
-     - -40
-     - 0.0078
-     - 3.52e7
-     - 0.0016
-     - 0.93
-     - 1179
-     - 6.41
-   * - ss
-     - 25
-     - 0.070
-     - 2.92e7
-     - 0.0068
-     - 1.19
-     - 1177
-     - 9.37
-   * - ss
-     - 125
-     - 4.78
-     - 3.20e7
-     - 0.845
-     - 3.30
-     - 1174
-     - 11.4
-   * - ff
-     - -40
-     - 6.51
-     - 6.00e7
-     - 0.053
-     - 6.28
-     - 1305
+     - 0.119
+     - 0.881
+     - 1181
      - 10.1
+   * - tt
+     - 25
+     - 2.74
+     - 2.93e7
+     - 0.274
+     - 1.17
+     - 1180
+     - 13
+   * - tt
+     - 125
+     - 42.7
+     - 3.20e7
+     - 5.3
+     - 2.33
+     - 1176
+     - 14.3
+   * - ss
+     - -40
+     - 0.05
+     - 3.52e7
+     - 0.0309
+     - 0.82
+     - 1179
+     - 11.2
+   * - ss
+     - 25
+     - 0.218
+     - 2.92e7
+     - 0.0573
+     - 0.948
+     - 1177
+     - 13.6
+   * - ss
+     - 125
+     - 6.45
+     - 3.20e7
+     - 0.943
+     - 1.53
+     - 1174
+     - 15
+   * - ff
+     - -40
+     - 7.29
+     - 6.00e7
+     - 0.734
+     - 1.18
+     - 1305
+     - 14.1
    * - ff
      - 25
-     - 46.9
+     - 39.5
      - 4.60e7
-     - 0.802
-     - 20.4
+     - 1.98
+     - 2.41
      - 1304
-     - 11.2
+     - 14.7
    * - ff
      - 125
-     - 388
+     - 309
      - 4.39e7
-     - 27.4
-     - 12.7
+     - 29.6
+     - 5.32
      - 1296
-     - 12.4
+     - 16.7
 
 Every locked row is met at every point. The pin of sg13g2_ebufn_2 draws 29 to 60 mA in the same bench, and the
 same dead block built with it is back-powered to within 15 to 26 mV of the pulse level.
 
-The second table holds the project's rows. The pin current of each back-feed state is given with the rail voltage
-where it peaks.
+The second table holds the back-feed rows. The pin current of each state is given with the rail voltage in mV
+where it peaks, and "(down)" marks a peak on the way down of the held sweep. The sg13g2_ebufn_2 column is the
+greatest of its three states.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 8 16 16 14 12 12 14
+   :widths: 7 7 13 13 13 11 10 10 9 10
 
    * - Corner
      - Temp (C)
      - pin_held_na
      - pin_dead_na
+     - pin_enabled_na
      - sg13g2_ebufn_2
      - float_hold_mv
      - rail_high_mv
+     - rail_low_mv
      - removal_mv
    * - tt
      - -40
-     - 19300 at 670
-     - 156 at 280
+     - 0.427 at 0
+     - 0.463 at 0
+     - 0.463 at 0
      - 3.53e7
-     - 243
-     - 971
-     - 970
+     - 0.0127
+     - 0.0116
+     - 1.83
+     - 1.82
    * - tt
      - 25
-     - 26500 at 670
-     - 1320 at 290
+     - 2.6 at 690
+     - 2.74 at 0
+     - 2.74 at 0
      - 2.93e7
-     - 28.8
-     - 1003
-     - 1003
+     - 0.0854
+     - 0.0779
+     - 0.0733
+     - 0.00461
    * - tt
      - 125
-     - 41700 at 680
-     - 15700 at 350
+     - 104 at 780
+     - 42.8 at 20
+     - 43.9 at 70
      - 3.20e7
-     - 6.93
-     - 968
-     - 968
+     - 1.42
+     - 1.32
+     - 0.00228
+     - 1.31
    * - ss
      - -40
-     - 2550 at 600
-     - 3.48 at 400
+     - 1.59 at 330
+     - 0.0438 at 0
+     - 0.0306 at 0
      - 1.08e7
-     - 50.4
-     - 820
-     - 817
+     - 0.000945
+     - 440
+     - 8.66
+     - 432
    * - ss
      - 25
-     - 5260 at 600
-     - 64.8 at 270
+     - 0.143 at 660
+     - 0.155 at 0
+     - 0.155 at 0
      - 1.26e7
-     - 11.7
-     - 878
-     - 878
+     - 0.00523
+     - 0.00482
+     - 0.312
+     - 0.307
    * - ss
      - 125
-     - 12700 at 610
-     - 3030 at 320
+     - 15.4 at 750
+     - 5.83 at 10
+     - 5.98 at 70
      - 2.03e7
-     - 6.11
-     - 868
-     - 868
+     - 0.352
+     - 0.322
+     - 0.00414
+     - 0.317
    * - ff
      - -40
-     - 61800 at 740
-     - 3750 at 300
+     - 6.7 at 0
+     - 7.3 at 0
+     - 7.3 at 0
      - 6.00e7
-     - 285
-     - 1112
-     - 1112
+     - 0.163
+     - 0.149
+     - 0.67
+     - 0.521
    * - ff
      - 25
-     - 73400 at 740
-     - 11300 at 330
+     - 36.4 at 0
+     - 39.5 at 0
+     - 39.5 at 0
      - 4.60e7
-     - 267
-     - 1127
-     - 1127
+     - 1.06
+     - 0.97
+     - 0.0428
+     - 0.928
    * - ff
      - 125
-     - 97100 at 740
-     - 49700 at 390
+     - 666 at 820
+     - 309 at 0
+     - 314 at 70
      - 4.39e7
-     - 13.9
-     - 1074
-     - 1074
+     - 5.31
+     - 5
+     - 0.00223
+     - 4.99
 
-The sg13g2_ebufn_2 column is the greater of its two states, which differ by less than 1%; its current is flat over
-the whole sweep. None of the project's rows is met yet, and all four stand in signoff/pending with these values.
+Every back-feed row is met except float_removal at ss, -40 C. The held state now peaks at 2.6 nA at tt, 25 C
+(26,500 nA before the change) and at 666 nA at ff, 125 C, just above the rail voltage where the detector turns MB
+on. At tt -40 C and ff -40 C and 25 C the peak lies at 0 V, where the driver's floor (MP's off current into the
+dead rail) is all that is left. The dead-core states stay at the powerdown figure, because TE_B at the rail and
+MENK keep the keeper paths shut. At ss, -40 C the held sweep peaks on the way down at 0.33 V, which is the same
+effect as the float_removal miss below.
 
-- backfeed and backfeed_typ fail everywhere. In the held state the pin draws 2.6 to 97 uA at a rail of 0.60 to
-  0.74 V, the window that the architecture gives for the concept at 0.7 V (MP and the keeper path while K has not
-  flipped). In the dead-core state the peak lies at 0.27 to 0.40 V, where the architecture puts the Z junction
-  and MB. The branch currents of our driver have not been probed, so which path carries the current is not
-  shown here. At ss, -40 C the dead-core greatest value (3.5 nA) sits on the last point of the 0.4 V sweep, so it is
-  only a lower bound on that curve's peak.
-- float_hold fails at tt -40 C, ff -40 C and ff 25 C, the three points at which the concept failed. At ff -40 C
-  the rail holds at 285 mV. A sweep of the ff -40 C deck from 0.25 to 0.32 V in 1 mV steps, with GB probed,
-  showed GB falling from 0.46 V to 3 mV between 0.286 and 0.289 V, just above the hold point.
-- float_removal fails everywhere. The rail with the bus high settles at 0.82 to 1.13 V, and with the bus low at
-  3 mV or less, so the floating rail is bistable as the architecture says.
+float_removal fails at ss, -40 C with 432 mV. As the rail falls with the bus high, PB stays low, because every
+current on PB is below 20 fA there, so PG stays high, GB low and MB on. VBIAS then follows the rail, and about
+1 nA from the bus through the Z junction and MB holds the rail at 0.44 V. The confirming transient read 441 mV after
+0.1 s, still moving by 9 mV. The row stays in signoff/pending. A long-channel NMOS that pulls PG to GS at a low rail
+fixed this point on the schematic but left tt, -40 C stuck the same way, so it was not taken.
 
 .. figure:: backfeed.svg
 
    Current from the bus pin (solid) and into the rail (dashed) of ipso_ebufn_fs_4 against the rail voltage, at tt
-   25 C and ff 125 C, with TE_B held high (left) and with TE_B and A at the rail (right). Drawn by ``make curves``
-   from reports/backfeed.csv. The log axis cannot show a current at or below 0 nA, so the lines under the legend
+   25 C and ff 125 C, with TE_B held high (left, the way down drawn as a wide pale line under the way up), with the
+   dead core disabled (middle) and with the dead core enabled (right). Drawn by ``make curves`` from
+   reports/backfeed.csv. The log axis cannot show a current at or below 0 nA, so the lines under the legend
    name each such run of points, with its rail voltages and its lowest value.
 
-The rows bias_live, bias_quiescent_typ, bias_quiescent and pd_leak_mc have no figures on extracted netlists yet,
-because the bias cell and driver that close the back-feed windows are still being drawn. The table below comes
-from ``signoff sim signoff/ipso.toml wellbias --corner CORNER --schematic`` at tt, ss and ff on the schematics of
-commit 241f4ce, read from run.log and post.log in each run folder. bias_live is given in uV (the bench prints
-mV), with the case that sets it, and the power-up column gives how long before the ramp's end VBIAS last stood
-more than 10 mV from VDD.
+The wellbias rows hold at every point. bias_live is given in uV, with the case that sets it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 14 18 16 16 16
+   :widths: 10 10 16 30 16
 
    * - Corner
      - Temp (C)
      - bias_live (uV)
-     - Case
-     - Power-up (us before the end)
+     - Case that sets it
      - bias_quiescent_na
-     - vdd_leak_na
    * - tt
      - -40
-     - 0.145
+     - 0.0282
      - power-up
-     - 0.43
-     - 0.0280
-     - 0.120
+     - 0.0251
    * - tt
      - 25
-     - 0.0398
-     - enabled, bus low
-     - 0.535
-     - 0.198
-     - 0.276
+     - 0.0864
+     - power-up
+     - 0.204
    * - tt
      - 125
-     - 2.31
+     - 2.34
      - power-up
-     - 0.771
-     - 13.8
-     - 5.30
+     - 14.7
    * - ss
      - -40
-     - 0.656
+     - 0.0289
      - power-up
-     - 0.23
-     - 0.0056
-     - 0.0311
+     - 0.00492
    * - ss
      - 25
-     - 0.0129
+     - 0.0625
      - power-up
-     - 0.353
-     - 0.0226
-     - 0.0578
+     - 0.0219
    * - ss
      - 125
-     - 1.19
+     - 1.29
      - power-up
-     - 0.577
-     - 2.70
-     - 0.945
+     - 2.77
    * - ff
      - -40
-     - 0.0419
-     - enabled, bus low
-     - 0.578
-     - 0.166
-     - 0.738
+     - 0.0725
+     - power-up
+     - 0.159
    * - ff
      - 25
-     - 0.265
+     - 0.253
      - power-up
-     - 0.698
-     - 1.78
-     - 1.99
+     - 1.97
    * - ff
      - 125
-     - 8.09
+     - 8.38
      - power-up
-     - 0.291
-     - 84.3
-     - 29.7
+     - 94.8
 
-Every bias row is met at every point on the schematics. At tt -40 C, ss -40 C and ss 25 C the power-up part is
-ripple of the transient, of both signs, just after the judged window opens, while the operating points there lie
-at 11, 3 and 6 nV. Elsewhere it lies within 10% of the greatest operating point.
-
-``signoff sim signoff/ipso.toml powerdown --corner tt --schematic --samples 30`` gave 2.62 to 3.34 nA over the 30
-samples of pd_leak_mc (mean 2.91 nA, standard deviation 0.19 nA), against 2.88 nA without mismatch, so every
-sample is met.
-
-A copy of the bias cell without MDH (the planned fault detector_stuck) has nothing to pull PB down, so at the
-operating points PB sits at VDD and MB is off. It fails bias_live at eight of the nine points, with 126, 56.3 and
-16.0 mV at tt (-40, 25 and 125 C), 157, 75.7 and 180 mV at ss, and 105 and 243 mV at ff -40 C and 25 C. At
-ff 125 C it reads 8.53 mV and passes. The same copy draws 10.4 to 33.0 uA from the live VDD through MD, which
-fails bias_quiescent at every point.
+The 30 mismatch samples of pd_leak_mc lie between 2.50 and 3.11 nA (2.74 nA without mismatch). The fault
+detector_stuck, which removes MDH from the bias cell's schematic and layout, leaves PB at VDD and MB off, and
+signoff's faults check runs it against bias_live. On the schematic it failed bias_live at eight of the nine points
+(16 to 243 mV) and drew 10 to 33 uA from the live VDD through MD.
 
 Live edges
 ----------
@@ -622,7 +610,7 @@ the pass gate.
    * - bus_push
      - edges.push_ratio
      - 1.0
-     - tt, ss, ff
+     - all, -40 to 125 C
      - A disabled driver may push the bus no further past VDD than sg13g2_ebufn_4 does in the same bench, where
        A toggling while it is disabled couples through its data PMOS.
 
@@ -641,264 +629,161 @@ edge, one holds it low, and a third is disabled only 10 ns before the edge, so i
 bus is released 0.1 ns before the edge. ``glitch_mv`` is the higher bus peak of the two held copies, and
 ``crowbar_fc`` is the greater supply charge of the two over the edge (21.9 to 25 ns) less that of the clean copy.
 
-GP does not drift. While the driver is disabled, MTN and MKN are off, and K floats. It settles where the gate
-current of MTP (whose channel sits at ND = VDD) balances the off current of MKN and the gate current of MENK, and
-with the bus high also the off current of MKP from Z. At tt, 25 C that is 0.38 V with the bus low and 0.60 V
-with the bus high, reached in about 0.2 ms, and 0.85 to 1.09 V with the bus high at 125 C. MTP stays on throughout
-and holds GP at ND. The bus high is the worse case: K sits high, so MTP is weak, and when the bus then falls, Z
-couples GP down through MP by 0.2 to 0.3 V (to 0.80 V at ss, 125 C), and MTP takes time to restore it (0.5 ns at tt, 25 C, 0.6 us at ss, 125 C). An enable edge in that window is what the held-high copy sees.
+Results on the extracted netlists, from the signoff run named under Results above. Each delay and push is given as
+ours / sg13g2_ebufn_4's, in ps and mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 13 13 13 13 10 10 10
+
+   * - Corner
+     - Temp (C)
+     - a_rise_ps
+     - en_rise_ps
+     - dis_high_ps
+     - push_mv
+     - push_ratio
+     - glitch_mv
+     - crowbar_fc
+   * - tt
+     - -40
+     - 177 / 126
+     - 279 / 90.7
+     - 32.3 / 22.4
+     - 162 / 120
+     - 1.35
+     - 25.8
+     - 3.32
+   * - tt
+     - 25
+     - 182 / 129
+     - 287 / 93.6
+     - 34.3 / 23.6
+     - 165 / 117
+     - 1.41
+     - 25
+     - 4.15
+   * - tt
+     - 125
+     - 191 / 133
+     - 296 / 94.8
+     - 36.2 / 24.4
+     - 162 / 113
+     - 1.43
+     - 25.7
+     - 7.58
+   * - ss
+     - -40
+     - 277 / 201
+     - 445 / 143
+     - 47.9 / 31.3
+     - 136 / 107
+     - 1.27
+     - 24.4
+     - 3.06
+   * - ss
+     - 25
+     - 280 / 203
+     - 451 / 145
+     - 50.9 / 33.8
+     - 137 / 104
+     - 1.32
+     - 23.6
+     - 3.31
+   * - ss
+     - 125
+     - 284 / 202
+     - 449 / 142
+     - 52.6 / 35.4
+     - 142 / 99.9
+     - 1.42
+     - 23.6
+     - 7.76
+   * - ff
+     - -40
+     - 124 / 86.6
+     - 189 / 62.2
+     - 23.2 / 16.5
+     - 192 / 135
+     - 1.42
+     - 27.6
+     - 3.89
+   * - ff
+     - 25
+     - 130 / 90
+     - 197 / 64.7
+     - 24.7 / 17.4
+     - 189 / 133
+     - 1.42
+     - 27.1
+     - 5.52
+   * - ff
+     - 125
+     - 140 / 95.1
+     - 208 / 66.4
+     - 26.7 / 18.3
+     - 183 / 128
+     - 1.43
+     - 28.8
+     - 8.91
+
+enable_glitch and enable_crowbar are met at every point. bus_push fails at every point (1.27 to 1.43) and stays in
+signoff/pending. The drawn driver is slower than the kit's on every edge but the disable with A low: the A to Z
+rise by 41% at tt, 25 C, the enable with A high by three times, because TE_B passes EN, the NAND and the pass gate
+before MP turns on.
+
+The push past VDD comes from the order of the disable edge. MPS turns off with TE_B itself, while GP still sits at
+0 V. GP rises only after EN has fallen and ND has risen, and by then MTN (gated by EN) is already off, so MTP
+alone drives it, with K floating and pulled up with it, and GP takes about 0.4 ns at tt. The gate charge of MP
+(about 13 fC) then has nowhere to go but Z and PS, which are floating. The kit never swings its data PMOS gate at
+the disable edge, so it pushes only 47 mV there (schematic, tt, 25 C), and its figure comes from A falling while it
+is disabled.
+
+Three changes were worked out on the schematic and are not drawn, because cellgen does not route the driver with
+them yet: with MGD and MGE added, every placement tried left 12 to 49 clashes after 40 rounds, and the driver with
+all three changes (25 devices, 27 sites) left 59.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - Change
+     - Devices
+     - Effect on the schematic at tt, 25 C
+   * - Sizing for delay
+     - MPS 9.6 um (8 fingers), MNAN and MNEN 2.2 um, MTN 2 um, MENP 1.6 um
+     - A to Z rise 179 to 130 ps (kit 125 ps), enable with A high 236 to 177 ps, push_ratio 1.52 to 1.63
+   * - MPS gated by G
+     - MGD, an NMOS diode from TE_B to G (0.3/0.13 um), and MGE, an NMOS from G to VSS gated by EN (0.5/0.13 um)
+     - push_ratio 0.48, disable with A high 39 to 327 ps
+   * - Faster disable
+     - MFP and MFN, a second enable inverter (ENF) for MNEP, MNEN and MGE; MNEV, a bulk-VDD PMOS from VDD to ND gated
+       by ENF (1.6 um); MNT, an NMOS from VDD to ND gated by TE_B (1 um); MENN 0.3/0.6 um, so EN falls late
+     - disable with A high 327 to 75 ps, push_ratio 0.57, A to Z rise 133 ps, enable 207 ps
+
+With G, MGD charges G to TE_B less a threshold and MGE pulls it to VSS while the driver is enabled. At the disable
+edge G reaches only about 0.6 V within the first nanosecond, so MPS stays weakly on and holds PS at VDD while GP
+rises, and MP's gate charge goes into the supply. G then creeps up to about 0.2 V below TE_B, so MPS is still cut in
+the held state. The two NMOS draw nothing from TE_B but gate leakage, and with a dead rail their junctions sit
+reverse-biased in the PWell. The output current then falls with GP instead of with MPS, which the faster disable
+wins back: ENF falls one inverter after TE_B and raises ND through MNEV and MNT, while the weak MENN keeps EN, and so
+the whole pass gate, open until GP has followed ND. With all three changes every power-down row held on the
+schematic at the nine points, and the edge rows were met (push_ratio 0.54 to 0.59). A study with MPS moved between
+MP and Z, in the island, cut the push to 91 mV at tt (ratio 0.59) but needs 4.8 um more PMOS in the island, which
+is full.
+
+GP does not drift, as the schematic of the sized driver showed. While the driver is disabled, MTN and MKN are
+off, and K floats. It settles where the gate current of MTP (whose channel sits at ND = VDD) balances the off
+current of MKN and the gate current of MENK, and with the bus high also the off current of MKP from Z. At tt,
+25 C that is 0.38 V with the bus low and 0.60 V with the bus high, reached in about 0.2 ms, and 0.85 to 1.09 V with
+the bus high at 125 C. MTP stays on throughout and holds GP at ND. The bus high is the worse case: K sits high, so
+MTP is weak, and when the bus then falls, Z couples GP down through MP by 0.2 to 0.3 V (to 0.80 V at ss, 125 C),
+and MTP takes time to restore it (0.5 ns at tt, 25 C, 0.6 us at ss, 125 C). An enable edge in that window is what
+the held-high copy sees.
 
 The figures are compared with a second run of the same circuit in crates/benchpost/tests/edges.rs, at tt,
 25 C on the schematics. Delays, push, glitch and crowbar charge are read again from the waveforms (within 1 %
 for the delays, 2 % for the levels and 5 % for the charge), and the enable delays differ by more than 10 %, so a
 swapped edge shows. The push is the gate charge of MP shared between Z and PS, so doubling the load to 78 fF
-must take it to between 0.45 and 0.65 of its value (0.58 in the run). K after a 1 s transient from a fresh
-disable with the bus high agrees within 10 mV with the operating point that the bench starts from.
-
-Results on the schematics, from ``signoff sim signoff/ipso.toml edges --corner C --schematic`` at each corner,
-before (the driver of the third study) and after the sizing below. Delays in ps, levels in mV, charge in fC.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 12 12 12 12 12 12 12 12 12
-
-   * - Figure
-     - tt before
-     - tt after
-     - tt kit
-     - ss before
-     - ss after
-     - ss kit
-     - ff before
-     - ff after
-     - ff kit
-   * - a_rise_ps
-     - 179
-     - 130
-     - 125
-     - 277
-     - 197
-     - 193
-     - 123
-     - 89.9
-     - 84.8
-   * - a_fall_ps
-     - 121
-     - 123
-     - 122
-     - 190
-     - 193
-     - 188
-     - 82.4
-     - 83.8
-     - 84.2
-   * - en_rise_ps
-     - 236
-     - 177
-     - 94.4
-     - 364
-     - 270
-     - 141
-     - 160
-     - 121
-     - 63.4
-   * - en_fall_ps
-     - 132
-     - 132
-     - 110
-     - 204
-     - 206
-     - 170
-     - 88
-     - 88.1
-     - 76.3
-   * - dis_high_ps
-     - 25.9
-     - 38.7
-     - 24.9
-     - 38.8
-     - 57.5
-     - 36.5
-     - 18.2
-     - 27
-     - 18.2
-   * - dis_low_ps
-     - 38.1
-     - 38.1
-     - 42.7
-     - 56.4
-     - 56.1
-     - 63
-     - 29.2
-     - 29.2
-     - 32.2
-   * - push_mv
-     - 231
-     - 249
-     - 153
-     - 194
-     - 210
-     - 126
-     - 271
-     - 287
-     - 182
-   * - push_ratio
-     - 1.52
-     - 1.63
-     - n/a
-     - 1.54
-     - 1.67
-     - n/a
-     - 1.49
-     - 1.58
-     - n/a
-   * - glitch_mv
-     - 21.3
-     - 22.6
-     - 24.8
-     - 19.8
-     - 21.2
-     - 21.2
-     - 24.4
-     - 25.7
-     - 28.7
-   * - crowbar_fc
-     - 3.12
-     - 3.44
-     - n/a
-     - 5.77
-     - 5.72
-     - n/a
-     - 3.11
-     - 3.49
-     - n/a
-
-The before figures are the same deck run with ngspice on the third study's driver. The after figures are those
-of the signoff runs. They meet enable_glitch and enable_crowbar at all nine points (20.5 to 27.9 mV and 3.19 to
-6.69 fC, the highest at ff, 125 C). bus_push failed on that driver and is met by the MPS gate change below.
-
-The sizing that won back the delay widens MPS from 4.8 to 9.6 um (8 fingers), the NAND pull-downs MNAN and MNEN
-from 1.1 to 2.2 um, the pass NMOS MTN from 1 to 2 um and MENP from 0.8 to 1.6 um. MP keeps its 4.8 um at
-L = 0.18 um, because its off current sets pd_leak_typ. On the schematics pd_leak_typ moved from 2.88 to 2.89 nA
-and backfeed_typ from 3.35 to 3.79 nA at tt. The A to Z rise now lies within 5 % of sg13g2_ebufn_4 at every
-corner. The enable is still 1.9 times the kit's, because it runs through EN, ND and the pass gate before MP
-turns on, where the kit only switches its series PMOS. The disable with A high slowed from 26 to 39 ps at tt,
-because the wider MPS needs more of the TE_B edge before its current falls to a tenth.
-
-The push past VDD comes from the order of the disable edge. MPS turns off with TE_B itself, while GP still sits at
-0 V. GP rises only after EN has fallen and ND has risen, and by then MTN (gated by EN) is already off, so MTP
-alone drives it, with K floating and pulled up with it, and GP takes about 0.4 ns at tt. The gate charge of MP
-(about 13 fC) then has nowhere to go but Z and PS, which are floating, and the 39 fF bus ends 249 mV above VDD
-with PS higher still (1.48 V at tt before the sizing). The kit never swings its data PMOS gate at the disable
-edge, so it pushes only 47 mV there, and its 153 mV comes from A falling while it is disabled. A study with MPS
-moved between MP and Z, in the island, cut the push to 91 mV at tt (ratio 0.59) at a cost of 17 ps of A to Z
-rise and 4.8 um more PMOS in the island. That change is not made.
-
-MPS is now gated by a node G instead of TE_B itself. MGD, an NMOS diode from TE_B (0.3/0.13 um), charges G to
-TE_B less a threshold, and MGE, an NMOS gated by ENF (0.5/0.13 um), pulls G to VSS while the driver is enabled.
-At the disable edge G reaches only about 0.6 V within the first nanosecond, so MPS stays weakly on and holds PS at
-VDD while GP rises, and MP's gate charge goes into the supply instead of the bus. G then creeps up through the
-diode's subthreshold current to about 0.2 V below TE_B (1.02 V at tt, 25 C, 1.11 V at ff, 125 C with TE_B at
-VDD), so MPS is cut in the held state at every rail voltage, and a live disabled driver does not hold it hard on.
-G draws nothing from TE_B but gate leakage, and with a dead rail the two NMOS sit in the PWell with their junctions
-reverse-biased, so no path opens from TE_B into the rail.
-
-With G the output current falls with GP instead of with MPS, and with the first sizing ``dis_high_ps`` grew from
-39 to 327 ps at tt, 25 C (476 ps at ss, 237 ps at ff), against 25 ps for sg13g2_ebufn_4. GP then waited for three
-stages in turn. EN fell slowly through MENN (0.5 um against MNEN, MTN, MKN and MGE), ND rose only after EN through
-MNEP alone, and by then MTN and MKN were off, so MTP (0.8 um, in the island) charged MP's gate from about -0.17 V,
-where the falling EN and PS had coupled it. We shortened all three without growing the island:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 40 46
-
-   * - Device
-     - Change
-     - Effect at the disable edge
-   * - MFP, MFN
-     - new inverter from TE_B to ENF, PMOS 1/0.13 um with bulk VDD, NMOS 1.5/0.13 um
-     - ENF drives MNEP, MNEN, MNEV and MGE and falls well before EN
-   * - MNEV
-     - new PMOS from VDD to ND, gate ENF, 1.6/0.13 um, bulk VDD in the edge well
-     - ND is no longer charged by the island's MNEP alone
-   * - MNT
-     - new NMOS from VDD to ND, gate TE_B, 1/0.13 um
-     - ND starts rising with TE_B itself, one inverter before ENF
-   * - MENN
-     - 0.5/0.13 um to 0.3/0.6 um (the same W/L with a finger the generator draws)
-     - EN now falls after ND has risen, so MTN and MKN hold the pass gate open and GP follows ND
-
-MNEP, MNEN and MGE keep their sizes and move from EN to ENF. EN keeps MTN, MKN and the MENK clamp. The slow EN
-fall is harmless because MTN only passes ND, which is already high, and MKN only holds K at VSS, where it sits
-while the driver is live. With a dead rail ND sits at VDD through MNEP and MNEV, MTN and MTP are off, so MNT and
-MNEV open no path from the bus, and TE_B sees only gates. The A to Z rise slows from 129 to 133 ps and the enable with A
-high from 185 to 207 ps at tt, 25 C, because ND carries the drains of MNEV and MNT. The island is unchanged, and the PWell gaps
-gain 2.5 um of NMOS, the edge well 2.6 um of PMOS.
-
-Results on the schematics at 25 C, from the signoff runs of the edges bench with ``--schematic`` (first G sizing
-before, the present driver after).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 12 12 12 12 12 12
-
-   * - Figure
-     - tt before
-     - tt after
-     - ss before
-     - ss after
-     - ff before
-     - ff after
-   * - dis_high_ps
-     - 327
-     - 75.2
-     - 476
-     - 102
-     - 237
-     - 58.1
-   * - en_rise_ps
-     - 185
-     - 207
-     - 277
-     - 313
-     - 133
-     - 147
-   * - push_mv
-     - 72.6
-     - 87.6
-     - 63.1
-     - 73.8
-     - 83.2
-     - 100
-   * - push_ratio
-     - 0.476
-     - 0.574
-     - 0.496
-     - 0.580
-     - 0.460
-     - 0.554
-   * - glitch_mv
-     - 21.8
-     - 20.7
-     - 19.9
-     - 18.6
-     - 24.5
-     - 23.7
-   * - crowbar_fc
-     - 5.17
-     - 5.01
-     - 5.24
-     - 5.17
-     - 5.79
-     - 5.54
-
-Over -40 to 125 C ``dis_high_ps`` lies between 73.6 and 81.3 ps at tt, 99.1 and 109 ps at ss and 56.4 and 63.8 ps
-at ff, about three times the kit's (24.9 ps at tt, 25 C). bus_push is met at every corner and temperature (0.538 to 0.588, the highest
-at ss, 125 C), enable_glitch lies between 18.6 and 30.3 mV and enable_crowbar between 5.01 and 7.16 fC (both
-highest at ff, 125 C).
-
-The power-down rows are unchanged in substance, from the signoff runs of powerdown, backfeed, floathold,
-floatpulse and wellbias on the schematics at tt, ss and ff. pd_leak_typ is 2.92 nA at tt (2.89 nA before), the
-30 mismatch samples lie between 2.67 and 3.30 nA, the held back-feed sweep peaks at 4.53 nA at tt, 25 C and
-1,019 nA at ff, 125 C as before, and float_hold stays at 5.61 mV or less.
+must take it to between 0.45 and 0.65 of its value. K after a 1 s transient from a fresh disable with the bus
+high agrees within 10 mV with the operating point that the bench starts from.
