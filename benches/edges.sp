@@ -55,7 +55,7 @@ sec zec 0 park 0 bus
 .model bus sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 .control
-tran 1p 25n
+tran 5p 25n
 let half = v(vdd)[0] / 2
 set half = $&half
 

@@ -56,14 +56,15 @@ wrdata removal_sweep_low.dat inflow
 * run at ff, 25 C stopped so at 75 us with a 2 us or a 1 us step alike, and with Gear and
 * 2 us the 6.4 ms run at ff, -40 C stopped at 805 us. Settled when each rail moves less than
 * 1 mV over the last three quarters of a run, which is lengthened fourfold from 100 us, at
-* most six times.
+* most four times (25.6 ms). The cold corners do not settle within any length that CI can
+* afford, and there the sweep alone decides.
 option method=gear
 alter rdrive_high 1e18
 alter rdrive_low 1e18
 setplot const
 let tstop = 1e-4
 let count = 0
-while count < 6
+while count < 5
   let tstep = tstop / 500
   tran $&tstep $&tstop 0 1u
   let tquarter = tstop / 4

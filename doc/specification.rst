@@ -242,7 +242,7 @@ floatremoval
     A transient then starts both rails at VDD with the sources opened, which is a supply removed at time 0. It
     uses Gear integration with a time step of at most 1 us, because a rail that snaps down within one long step
     stopped the run with "timestep too small". A 2 us step with the trapezoidal rule still stopped at ff, 25 C,
-    and a 2 us step with Gear at ff, -40 C. Each run is four times longer than the one before, from 100 us up to 102 ms, until both rails move
+    and a 2 us step with Gear at ff, -40 C. Each run is four times longer than the one before, from 100 us up to 25.6 ms, until both rails move
     less than 1 mV over the last three quarters of a run. ``tran_high_mv`` and ``tran_low_mv`` are where the rails
     ended, and ``tran_high_settled`` and ``tran_low_settled`` are 1 for a rail that settled and 0 for one that did
     not, with a comment line for each. A settled rail confirms its zero, and one more than 10 mV from it voids the
@@ -618,7 +618,8 @@ The bench puts each driver on its own supply and 39 fF, with inputs of 18.6 ps s
 the delays at the 50 % points for both cells: ``a_rise_ps``, ``a_fall_ps``, ``en_rise_ps`` (TE_B falling with A
 high), ``en_fall_ps`` (TE_B falling with A low), and ``dis_high_ps`` and ``dis_low_ps``, the time from the TE_B
 edge until the current of a copy whose Z is held at VDD/2 has fallen to a tenth. The kit's figures carry
-``kit_``. No row judges a delay; the Liberty files carry them.
+``kit_``. No row judges a delay; the Liberty files carry them. The transient steps by at most 5 ps. On the
+extracted netlists at tt every figure agreed within 0.7% with a run at 1 ps, which took three times as long.
 
 ``push_mv`` is the highest Z above VDD from the disable edge with A high until the next enable, while A toggles.
 ``kit_push_mv`` is the same for sg13g2_ebufn_4, and ``push_ratio`` is the first over the second.
