@@ -1,57 +1,18 @@
 //! The edges bench against its own waveforms, a doubled load and a long hold, on the schematics at tt, 25 C.
 
-use charz::run::{devices_as_subcircuits, run_one, Job};
+use common::{figure, repo, Cells, Models};
 use std::path::{Path, PathBuf};
 
-fn repo() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
-
-fn pdk() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is not set")).join("ihp-sg13g2")
-}
-
-fn model(kind: &str) -> String {
-    pdk().join(format!("libs.tech/ngspice/models/cornerMOS{kind}.lib")).display().to_string()
-}
-
-fn netlist(folder: &Path) -> PathBuf {
-    let mut text = String::new();
-    for cell in ["ipso_wellbias_1", "ipso_ebufn_fs_4"] {
-        let source = std::fs::read_to_string(repo().join(format!("cells/{cell}/{cell}.spice"))).unwrap();
-        text += &devices_as_subcircuits(&source);
-    }
-    text += &format!(".include {}\n", pdk().join("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").display());
-    std::fs::create_dir_all(folder).unwrap();
-    let path = folder.join("cells.spice");
-    std::fs::write(&path, text).unwrap();
-    path
-}
+mod common;
 
 /// The bench deck as signoff runs it at tt, 25 C, with its text passed through `edit`.
 fn run_bench(work: &Path, name: &str, edit: impl Fn(&str) -> String) -> (PathBuf, String) {
-    let folder = work.join(name);
-    let cells = netlist(&folder);
-    let deck = edit(&std::fs::read_to_string(repo().join("benches/edges.sp")).unwrap());
-    let (title, body) = deck.split_once('\n').unwrap();
-    let text = format!(
-        "{title}\n.lib {} mos_tt\n.lib {} mos_tt\n.temp 25\n.param vdd=1.2\n.include {}\n{body}",
-        model("lv"),
-        model("hv"),
-        cells.display()
-    );
-    let log = run_one(&Job { folder: folder.clone(), deck: text }, &pdk()).unwrap();
-    (folder, log)
-}
-
-fn figure(text: &str, name: &str) -> f64 {
-    text.lines()
-        .find_map(|l| l.strip_prefix(name)?.trim().strip_prefix('=')?.trim().parse().ok())
-        .unwrap_or_else(|| panic!("no {name} in\n{text}"))
+    let deck = edit(&common::read("benches/edges.sp"));
+    common::run_as_bench(work, name, Cells::SchematicsAndStandardCells, &deck, "")
 }
 
 fn work(tag: &str) -> PathBuf {
-    std::env::temp_dir().join(format!("benchpost_edges_{tag}_{}", std::process::id()))
+    common::work("edges", tag)
 }
 
 /// Columns of a wrdata file, by name.
@@ -165,14 +126,7 @@ fn push_is_charge_shared_with_the_load() {
 #[test]
 fn operating_point_is_the_long_hold() {
     let work = work("hold");
-    let folder = work.join("hold");
-    let cells = netlist(&folder);
-    let deck = std::fs::read_to_string(repo().join("tests/cases/edges/drift_hold.sp"))
-        .unwrap()
-        .replace("MODELS_LV", &model("lv"))
-        .replace("MODELS_HV", &model("hv"))
-        .replace("NETLIST", &cells.display().to_string());
-    let log = run_one(&Job { folder, deck }, &pdk()).unwrap();
+    let log = common::run_case(&work.join("hold"), Cells::SchematicsAndStandardCells, "edges/drift_hold", Models::Paths("MODELS_LV", "MODELS_HV"));
     let (fresh, half, hold, op) = (figure(&log, "k_fresh"), figure(&log, "k_half"), figure(&log, "k_hold"), figure(&log, "k_op"));
     println!("K fresh {fresh:.3} V, after 0.5 s {half:.3} V, after 1 s {hold:.3} V, operating point {op:.3} V, GP {:.3} V", figure(&log, "gp_hold"));
     assert!((hold - half).abs() < 0.002, "K still moves: {half} V then {hold} V");

@@ -4,81 +4,35 @@ use benchpost::backfeed::{read_state, Sweep};
 use benchpost::float::{floathold, floatremoval, settled_rail};
 use benchpost::powerdown::powerdown;
 use benchpost::table::Table;
-use charz::run::{devices_as_subcircuits, run_one, Job};
+use common::{figure, repo, Cells, Models};
 use std::path::{Path, PathBuf};
 
-fn repo() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
+mod common;
 
-fn pdk() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is not set")).join("ihp-sg13g2")
-}
-
-fn models() -> String {
-    pdk().join("libs.tech/ngspice/models/cornerMOSlv.lib").display().to_string()
-}
-
-/// The thick-oxide models, which the bias cell's MDH, MGN, MKN and MC need.
-fn hv_models() -> String {
-    pdk().join("libs.tech/ngspice/models/cornerMOShv.lib").display().to_string()
-}
-
-/// Our schematics, with each kit transistor called as the subcircuit it is, and the kit's cells.
-fn netlist(folder: &Path) -> PathBuf {
-    let mut text = String::new();
-    for cell in ["ipso_wellbias_1", "ipso_ebufn_fs_4"] {
-        let source = std::fs::read_to_string(repo().join(format!("cells/{cell}/{cell}.spice"))).unwrap();
-        text += &devices_as_subcircuits(&source);
-    }
-    text += &format!(".include {}\n", pdk().join("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").display());
-    std::fs::create_dir_all(folder).unwrap();
-    let path = folder.join("cells.spice");
-    std::fs::write(&path, text).unwrap();
-    path
-}
-
-/// A bench deck as signoff runs it: its title, the models and conditions of tt at 25 C, the cells, then its body.
+/// A bench deck as signoff runs it, in its own folder.
 fn run_bench(work: &Path, bench: &str) -> PathBuf {
     run_bench_with(work, bench, "").0
 }
 
 /// As `run_bench`, with `extra` lines put in ahead of the body; returns the folder and the log.
 fn run_bench_with(work: &Path, bench: &str, extra: &str) -> (PathBuf, String) {
-    let deck = std::fs::read_to_string(repo().join(format!("benches/{bench}.sp"))).unwrap();
+    let deck = common::read(&format!("benches/{bench}.sp"));
     run_deck_as_bench(work, bench, &deck, extra)
 }
 
-/// A deck in the form of a bench, run as signoff runs a bench, in the folder `name`.
 fn run_deck_as_bench(work: &Path, name: &str, deck: &str, extra: &str) -> (PathBuf, String) {
-    let folder = work.join(name);
-    let cells = netlist(&folder);
-    let (title, body) = deck.split_once('\n').unwrap();
-    let text = format!("{title}\n.lib {} mos_tt\n.lib {} mos_tt\n.temp 25\n.param vdd=1.2\n.include {}\n{extra}{body}", models(), hv_models(), cells.display());
-    let log = run_one(&Job { folder: folder.clone(), deck: text }, &pdk()).unwrap();
-    (folder, log)
+    common::run_as_bench(work, name, Cells::SchematicsAndStandardCells, deck, extra)
 }
 
 /// A deck of tests/cases/benchpost/second on our schematics, run in its own folder.
 fn run_case(work: &Path, case: &str) -> (PathBuf, String) {
     let folder = work.join(case);
-    let cells = netlist(&folder);
-    let deck = std::fs::read_to_string(repo().join(format!("tests/cases/benchpost/second/{case}.sp")))
-        .unwrap()
-        .replace(".lib MODELS mos_tt", &format!(".lib {} mos_tt\n.lib {} mos_tt", models(), hv_models()))
-        .replace("NETLIST", &cells.display().to_string());
-    let log = run_one(&Job { folder: folder.clone(), deck }, &pdk()).unwrap();
+    let log = common::run_case(&folder, Cells::SchematicsAndStandardCells, &format!("benchpost/second/{case}"), Models::Line(".lib MODELS mos_tt"));
     (folder, log)
 }
 
-fn figure(text: &str, name: &str) -> f64 {
-    text.lines()
-        .find_map(|l| l.strip_prefix(name)?.trim().strip_prefix('=')?.trim().parse().ok())
-        .unwrap_or_else(|| panic!("no {name} in\n{text}"))
-}
-
 fn work(tag: &str) -> PathBuf {
-    std::env::temp_dir().join(format!("benchpost_second_{tag}_{}", std::process::id()))
+    common::work("second", tag)
 }
 
 #[test]

@@ -1,70 +1,27 @@
 //! The wellbias figures against simulations of their own, on the schematics at tt, 25 C, each with a broken copy that must fail.
 
 use benchpost::wellbias::wellbias;
-use charz::run::{devices_as_subcircuits, run_one, Job};
+use common::{figure, repo, Cells, Models};
 use std::path::{Path, PathBuf};
+
+mod common;
 
 /// Greatest relative difference between a figure and its second simulation.
 const AGREE: f64 = 0.01;
 
-fn repo() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
-
-fn pdk() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is not set")).join("ihp-sg13g2")
-}
-
-/// The thin- and thick-oxide model libraries; the bias cell has both.
-fn models() -> (String, String) {
-    let lib = |name: &str| pdk().join(format!("libs.tech/ngspice/models/{name}")).display().to_string();
-    (lib("cornerMOSlv.lib"), lib("cornerMOShv.lib"))
-}
-
-fn netlist(folder: &Path) -> PathBuf {
-    let mut text = String::new();
-    for cell in ["ipso_wellbias_1", "ipso_ebufn_fs_4"] {
-        text += &devices_as_subcircuits(&std::fs::read_to_string(repo().join(format!("cells/{cell}/{cell}.spice"))).unwrap());
-    }
-    std::fs::create_dir_all(folder).unwrap();
-    let path = folder.join("cells.spice");
-    std::fs::write(&path, text).unwrap();
-    path
-}
-
-/// The wellbias deck as signoff runs it at tt, 25 C, after `edit`; returns its folder and log.
+/// The wellbias deck as signoff runs it at tt, 25 C, after `edit`, without the kit's cells; returns its folder and log.
 fn run_bench(work: &Path, tag: &str, edit: impl Fn(&str) -> String) -> (PathBuf, String) {
-    let folder = work.join(tag);
-    let cells = netlist(&folder);
-    let deck = edit(&std::fs::read_to_string(repo().join("benches/wellbias.sp")).unwrap());
-    let (title, body) = deck.split_once('\n').unwrap();
-    let (lv, hv) = models();
-    let text = format!("{title}\n.lib {lv} mos_tt\n.lib {hv} mos_tt\n.temp 25\n.param vdd=1.2\n.include {}\n{body}", cells.display());
-    let log = run_one(&Job { folder: folder.clone(), deck: text }, &pdk()).unwrap();
-    (folder, log)
+    let deck = edit(&common::read("benches/wellbias.sp"));
+    common::run_as_bench(work, tag, Cells::Schematics, &deck, "")
 }
 
 /// A deck of tests/cases/benchpost/second on our schematics, run in its own folder.
-fn run_case(work: &Path, case: &str, edit: impl Fn(&str) -> String) -> String {
-    let folder = work.join(case);
-    let cells = netlist(&folder);
-    let (lv, hv) = models();
-    let deck = std::fs::read_to_string(repo().join(format!("tests/cases/benchpost/second/{case}.sp")))
-        .unwrap()
-        .replace("MOSLV", &lv)
-        .replace("MOSHV", &hv)
-        .replace("NETLIST", &cells.display().to_string());
-    run_one(&Job { folder, deck: edit(&deck) }, &pdk()).unwrap()
+fn run_case(work: &Path, case: &str) -> String {
+    common::run_case(&work.join(case), Cells::Schematics, &format!("benchpost/second/{case}"), Models::Paths("MOSLV", "MOSHV"))
 }
 
 fn unchanged(text: &str) -> String {
     text.to_string()
-}
-
-fn figure(text: &str, name: &str) -> f64 {
-    text.lines()
-        .find_map(|l| l.strip_prefix(name)?.trim().strip_prefix('=')?.trim().parse().ok())
-        .unwrap_or_else(|| panic!("no {name} in\n{text}"))
 }
 
 fn agrees(value: f64, reference: f64) -> bool {
@@ -72,7 +29,7 @@ fn agrees(value: f64, reference: f64) -> bool {
 }
 
 fn work(tag: &str) -> PathBuf {
-    std::env::temp_dir().join(format!("benchpost_wellbias_{tag}_{}", std::process::id()))
+    common::work("wellbias", tag)
 }
 
 #[test]
@@ -80,7 +37,7 @@ fn quiescent_current_matches_the_bias_cell_alone() {
     let work = work("quiescent");
     let (bench, _) = run_bench(&work, "bench", unchanged);
     let figure_na = figure(&wellbias(&bench).unwrap(), "bias_quiescent_na");
-    let alone_na = figure(&run_case(&work, "wellbias_quiescent", unchanged), "supply_current") * 1e9;
+    let alone_na = figure(&run_case(&work, "wellbias_quiescent"), "supply_current") * 1e9;
     println!("bias_quiescent_na {figure_na:.5}, bias cell alone with VBIAS open {alone_na:.5} nA");
     assert!(agrees(figure_na, alone_na), "{figure_na} nA against {alone_na} nA");
 
@@ -96,7 +53,7 @@ fn live_gaps_match_operating_points_of_each_state() {
     let work = work("live");
     let (bench, _) = run_bench(&work, "bench", unchanged);
     let text = wellbias(&bench).unwrap();
-    let log = run_case(&work, "wellbias_live_op", unchanged);
+    let log = run_case(&work, "wellbias_live_op");
 
     // each state alone, and the row's figure from the greatest of them and of the power-up part
     let mut greatest: f64 = 0.0;
@@ -161,7 +118,7 @@ fn wellbias_leak_is_the_sum_of_its_devices() {
 
     // The gate current of MD, whose gate GB sits at VBIAS, carries about seven tenths of the current into VDD,
     // MB about a quarter and MGP, whose drain PG is lifted by MK's gate current, the rest.
-    let log = run_case(&work, "wellbias_devices", unchanged);
+    let log = run_case(&work, "wellbias_devices");
     let names = ["mb", "mgp", "mdu", "mdh", "md"];
     let parts_na: Vec<f64> = names.iter().map(|name| figure(&log, &format!("{name}_current")) * 1e9).collect();
     let sum_na: f64 = parts_na.iter().sum();
