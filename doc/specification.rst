@@ -292,10 +292,10 @@ schematics, and each comparison also runs a broken copy that must disagree by mo
 Results
 -------
 
-All figures below are from the signoff run of .ci/run on a clean clone of commit CIREV, read from the run folders
-under build/signoff/ipso/spec. They hold the drawn cells on their extracted netlists: the driver with MPS gated by
-TE_B and the bias cell with the thick-oxide detector (see Cell layout). Currents are in nA and voltages in mV. The
-first table holds the locked rows.
+All figures below are from the signoff run of .ci/run on a clean clone of commit a2544a1 (2 cores by taskset,
+beside ../shared), read from the run folders under build/signoff/ipso/spec. They hold the drawn cells on their
+extracted netlists: the driver with MPS gated by TE_B and the bias cell with the thick-oxide detector (see Cell
+layout). Currents are in nA and voltages in mV. The first table holds the locked rows.
 
 .. list-table::
    :header-rows: 1
@@ -502,10 +502,11 @@ MENK keep the keeper paths shut. At ss, -40 C the held sweep peaks on the way do
 effect as the float_removal miss below.
 
 float_removal fails at ss, -40 C with 432 mV. As the rail falls with the bus high, PB stays low, because every
-current on PB is below 20 fA there, so PG stays high, GB low and MB on. VBIAS then follows the rail, and about
-1 nA from the bus through the Z junction and MB holds the rail at 0.44 V. The confirming transient read 441 mV after
-0.1 s, still moving by 9 mV. The row stays in signoff/pending. A long-channel NMOS that pulls PG to GS at a low rail
-fixed this point on the schematic but left tt, -40 C stuck the same way, so it was not taken.
+current on PB is below 20 fA there, so PG stays high, GB low and MB on. VBIAS then follows the rail, and about 1 nA
+from the bus through the Z junction and MB holds the rail at 0.44 V. The confirming transient had not settled after
+25.6 ms (450 mV with the bus high and 425 mV with it low, both still moving). The row stays in signoff/pending. A
+long-channel NMOS that pulls PG to GS at a low rail fixed this point on the schematic but left tt, -40 C stuck the
+same way, so it was not taken.
 
 .. figure:: backfeed.svg
 
@@ -649,84 +650,84 @@ ours / sg13g2_ebufn_4's, in ps and mV.
    * - tt
      - -40
      - 177 / 126
-     - 279 / 90.7
-     - 32.3 / 22.4
+     - 278 / 90.6
+     - 32.2 / 22.4
      - 162 / 120
      - 1.35
-     - 25.8
-     - 3.32
+     - 25.6
+     - 3.28
    * - tt
      - 25
      - 182 / 129
-     - 287 / 93.6
+     - 287 / 93.5
      - 34.3 / 23.6
      - 165 / 117
      - 1.41
-     - 25
-     - 4.15
+     - 24.9
+     - 4.12
    * - tt
      - 125
      - 191 / 133
-     - 296 / 94.8
-     - 36.2 / 24.4
+     - 296 / 94.7
+     - 36.3 / 24.6
      - 162 / 113
      - 1.43
      - 25.7
-     - 7.58
+     - 7.55
    * - ss
      - -40
      - 277 / 201
-     - 445 / 143
-     - 47.9 / 31.3
+     - 444 / 142
+     - 48 / 31.4
      - 136 / 107
      - 1.27
      - 24.4
-     - 3.06
+     - 3.04
    * - ss
      - 25
      - 280 / 203
      - 451 / 145
-     - 50.9 / 33.8
+     - 51 / 33.6
      - 137 / 104
      - 1.32
-     - 23.6
-     - 3.31
+     - 23.5
+     - 3.28
    * - ss
      - 125
-     - 284 / 202
-     - 449 / 142
-     - 52.6 / 35.4
+     - 283 / 202
+     - 449 / 141
+     - 52.4 / 35.5
      - 142 / 99.9
      - 1.42
-     - 23.6
-     - 7.76
+     - 23.5
+     - 7.74
    * - ff
      - -40
      - 124 / 86.6
      - 189 / 62.2
-     - 23.2 / 16.5
-     - 192 / 135
+     - 23.1 / 16.5
+     - 192 / 136
      - 1.42
-     - 27.6
-     - 3.89
+     - 27.5
+     - 3.86
    * - ff
      - 25
      - 130 / 90
      - 197 / 64.7
-     - 24.7 / 17.4
+     - 25 / 17.4
      - 189 / 133
      - 1.42
-     - 27.1
-     - 5.52
+     - 26.8
+     - 5.5
    * - ff
      - 125
-     - 140 / 95.1
+     - 140 / 95
      - 208 / 66.4
-     - 26.7 / 18.3
+     - 27 / 18.4
      - 183 / 128
-     - 1.43
-     - 28.8
-     - 8.91
+     - 1.42
+     - 28.7
+     - 8.9
 
 enable_glitch and enable_crowbar are met at every point. bus_push fails at every point (1.27 to 1.43) and stays in
 signoff/pending. The drawn driver is slower than the kit's on every edge but the disable with A low: the A to Z
