@@ -741,9 +741,14 @@ alone drives it, with K floating and pulled up with it, and GP takes about 0.4 n
 the disable edge, so it pushes only 47 mV there (schematic, tt, 25 C), and its figure comes from A falling while it
 is disabled.
 
-Three changes were worked out on the schematic and are not drawn, because cellgen does not route the driver with
-them yet: with MGD and MGE added, every placement tried left 12 to 49 clashes after 40 rounds, and the driver with
-all three changes (25 devices, 27 sites) left 59.
+Three changes were worked out on the schematic and are not in the drawn cell. With MGD and MGE added, cellgen's
+router left 12 to 49 clashes after 40 rounds in every placement tried, and the driver with all three changes
+(25 devices, 27 sites) left 59. A router that charges only the clashing part of each wire after ten rounds drew the
+driver with MPS gated by G on 22 sites (branch swap, commit e5a9f06), clean in drc, lvs, pex, lef, abutment and
+original. On its extraction bus_push was met at every point (0.66 to 0.74) and every other row held as above, but
+the disable with A high took 232 ps at tt, 25 C, and the fault builds of well_to_vdd, which place and route the
+patched driver, took about 17 minutes each on a shared 8-core machine, which the 2-core CI cannot afford. It is not
+merged.
 
 .. list-table::
    :header-rows: 1
