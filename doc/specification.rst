@@ -293,7 +293,7 @@ Results
 -------
 
 All figures below are from the signoff run of .ci/run on a clean clone of commit a2544a1 (2 cores by taskset,
-beside ../shared), read from the run folders under build/signoff/ipso/spec. They hold the drawn cells on their
+with the lock check run), read from the run folders under build/signoff/ipso/spec. They hold the drawn cells on their
 extracted netlists: the driver with MPS gated by TE_B and the bias cell with the thick-oxide detector (see Cell
 layout). Currents are in nA and voltages in mV. The first table holds the locked rows.
 
