@@ -2,7 +2,7 @@
 
 use crate::format::{figure, significant};
 use crate::pick::{greatest, value_at};
-use crate::table::Table;
+use crate::table::{read_point, Table};
 use std::path::Path;
 
 /// Greatest distance of VBIAS from a live VDD, in volts.
@@ -18,41 +18,6 @@ pub const CASES: [(&str, &str); 4] = [
     ("dis_low", "disabled, bus low"),
     ("dis_high", "disabled, bus high"),
 ];
-
-/// Reads a file that wrdata writes after an operating point: a header and exactly one row.
-/// Returns the values of `wanted` in their order; other columns (the plot's scale among them) are ignored.
-pub fn read_point(path: &Path, wanted: &[&str]) -> Result<Vec<f64>, String> {
-    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    parse_point(path, &text, wanted)
-}
-
-/// As `read_point`, on text already in hand; `path` only names the file in errors.
-pub fn parse_point(path: &Path, text: &str, wanted: &[&str]) -> Result<Vec<f64>, String> {
-    let fail = |what: String| format!("{}: {what}", path.display());
-    let mut lines = text.lines().filter(|l| !l.trim().is_empty());
-    let names: Vec<&str> = lines.next().ok_or_else(|| fail("empty file".into()))?.split_whitespace().collect();
-    let Some(row) = lines.next() else { return Err(fail("no data row".into())) };
-    if lines.next().is_some() {
-        return Err(fail("more than one data row, where an operating point has one".into()));
-    }
-    let fields: Vec<&str> = row.split_whitespace().collect();
-    if fields.len() != names.len() {
-        return Err(fail(format!("{} fields where the header names {}", fields.len(), names.len())));
-    }
-
-    let mut values = Vec::new();
-    for name in wanted {
-        let mut found = names.iter().enumerate().filter(|(_, n)| *n == name);
-        let (Some((k, _)), None) = (found.next(), found.next()) else {
-            return Err(fail(format!("column {name} is missing or appears twice in \"{}\"", names.join(" "))));
-        };
-        match fields[k].parse::<f64>() {
-            Ok(value) if value.is_finite() => values.push(value),
-            _ => return Err(fail(format!("unparsed number \"{}\" in column {name}", fields[k]))),
-        }
-    }
-    Ok(values)
-}
 
 /// How the power-up ended, as read from VDD less VBIAS.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -262,31 +227,5 @@ mod tests {
         assert!(text.contains("0.4 us after the ramp's end"), "{text}");
         let text = report(&[0.0; 4], &[0.0; 4], PowerUp { worst: 0.2, settle: Settle::NotBy(19e-6) }).unwrap();
         assert!(text.contains("still more than 10 mV from VDD at the end of the run, 19 us after"), "{text}");
-    }
-
-    #[test]
-    fn operating_point_file_is_read_by_name() {
-        let path = Path::new("wb_live.dat");
-        let text = " vbias  b  a\n 1.2  2e-9  -3e-3\n";
-        assert_eq!(parse_point(path, text, &["a", "b"]).unwrap(), [-3e-3, 2e-9]);
-    }
-
-    #[test]
-    fn broken_operating_point_files_fail() {
-        let path = Path::new("wb_live.dat");
-        let cases = [
-            ("", "empty"),
-            (" vbias a\n", "no data row"),
-            (" vbias a\n 1.2 1e-9\n 1.2 2e-9\n", "more than one"),
-            (" vbias a\n 1.2\n", "fields"),
-            (" vbias b\n 1.2 1e-9\n", "missing"),
-            (" a a\n 1.2 1e-9\n", "twice"),
-            (" vbias a\n 1.2 x1e-9\n", "unparsed"),
-            (" vbias a\n 1.2 nan\n", "unparsed"),
-        ];
-        for (text, says) in cases {
-            let err = parse_point(path, text, &["a"]).unwrap_err();
-            assert!(err.contains(says), "{text:?}: {err}");
-        }
     }
 }
