@@ -1,14 +1,17 @@
-* ipso_wellbias_1: VBIAS follows VDD through MB once the detector sees VDD above about 0.64 to 0.80 V; below it MB is off and MD discharges VDD
+* ipso_wellbias_1: VBIAS follows VDD through MB while the detector sees VDD up; it releases a falling VDD at about 0.74 to 0.87 V, below which MB is off and MD discharges VDD
 .subckt ipso_wellbias_1 VBIAS VDD VSS
 * blocking device and its gate driver, powered from VBIAS
 MB VBIAS GB VDD VBIAS sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 MK GB PG VBIAS VBIAS sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MKN GB PG VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 * PG inverter
-MGP PG PB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MGP PG PB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 MGN PG PB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 * VDD detector
-MDU PB VDD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+* At a cold slow corner every current on PB is a few fA, and MGP's gate current is the largest of them.
+* It pulls PB down once PG starts to fall, so MGP stays at the minimum width and MDU is 4 um wide to
+* let MDU's leakage decide where the detector releases a falling VDD.
+MDU PB VDD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 m=1
 MDH PB VDD GS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
 MDD GS GS GT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MDE GT GT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
