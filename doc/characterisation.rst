@@ -103,7 +103,7 @@ Results
 -------
 
 The figures below are at tt, input slew 18.6 ps and load 39 fF, from the Liberty files that the CI run of .ci/run
-on a clean clone of commit a2544a1 built, whose rebuilt check found them equal to the committed ones. Our cell is read from lib/ipso_rail_tt_1p20V_25C.lib and the kit's cells from
+on a clean clone of commit COMMIT built, whose rebuilt check found them equal to the committed ones. Our cell is read from lib/ipso_rail_tt_1p20V_25C.lib and the kit's cells from
 lib/kit_sg13g2_tt_1p20V_25C.lib. Both come from the same decks and definitions on the netlists that
 ``signoff extract`` writes, so the charz columns stand on the same footing. The kit's published
 sg13g2_stdcell_typ_1p20V_25C.lib comes from another characteriser and is kept as a further column. Its tables are
@@ -116,25 +116,24 @@ this reads the index at 47.8 fF for Z rising and 53.5 fF for Z falling.
 Figure                         ipso_ebufn_fs_4, sg13g2_ebufn_4,  sg13g2_ebufn_4,
                                charz            charz            published
 ============================== ================ ================ =================
-A to Z, Z rising               183.5 ps         129.2 ps         133.0 ps
-A to Z, Z falling              149.2 ps         125.8 ps         131.5 ps
-A to Z, rise plus fall energy  57.7 fJ          36.1 fJ          35.5 fJ
-TE_B to Z enable, Z rising     288.0 ps         86.7 ps          91.2 ps
-TE_B to Z enable, Z falling    136.7 ps         110.0 ps         147.5 ps
-TE_B to Z disable, 0 to Z      42.7 ps          48.0 ps          53.1 ps
-TE_B to Z disable, 1 to Z      34.6 ps          23.6 ps          28.8 ps
-Z pin capacitance              7.61 fF          10.5 fF          11.7 fF
-leakage, mean of the states    400 pW           346 pW           376 pW
+A to Z, Z rising               143.1 ps         129.2 ps         133.0 ps
+A to Z, Z falling              136.0 ps         125.8 ps         131.5 ps
+A to Z, rise plus fall energy  43.7 fJ          36.1 fJ          35.5 fJ
+TE_B to Z enable, Z rising     126.7 ps         86.7 ps          91.2 ps
+TE_B to Z enable, Z falling    136.6 ps         110.0 ps         147.5 ps
+TE_B to Z disable, 0 to Z      41.3 ps          48.0 ps          53.1 ps
+TE_B to Z disable, 1 to Z      30.2 ps          23.6 ps          28.8 ps
+Z pin capacitance              7.90 fF          10.5 fF          11.7 fF
+leakage, mean of the states    386 pW           346 pW           376 pW
 ============================== ================ ================ =================
 
-The drawn driver pays for closing the back-feed windows in delay. On the same footing its A to Z rise is 42% and
-its fall 19% longer than sg13g2_ebufn_4's. The rise runs through MPS in series with MP, whose L of 0.18 um alone
-cost about 29 ps in the keeper-path study; the cause of the slower fall has not been probed. The A to Z energy is
-60% higher. The enable with Z
-rising is 3.3 times the kit's, because TE_B passes the EN inverter, the NAND and the pass gate before MP turns on,
-where the kit only switches its series PMOS. The 1 to Z disable is 1.5 times the kit's: MPS, gated by TE_B,
-cuts the pull-up at once. The Specification, section Live edges, gives a sizing and two circuit changes that win most
-of this back on the schematic and are not drawn yet. The published disable figures follow the other
+The drawn driver pays for closing the back-feed windows with a little delay. On the same footing its A to Z rise is
+11% and its fall 8% longer than sg13g2_ebufn_4's, and its A to Z energy is 21% higher. Its pull-up is MPS in series
+with MP, 2.8 um against the kit's 4.48 um data PMOS, which bus_push limits (see the Specification, section Live
+edges). The enable with Z rising is 1.46 times the kit's. MPS turns on with TE_B itself, and PS then rises at once
+and couples MP's gate up by about 0.3 V, because while the driver is disabled only MTP, whose gate K floats, holds GP
+at ND. MP regains its full drive once EN has risen and MTN turns on (charz deck at 39 fF, tt). The 0 to Z disable is 14%
+shorter and the 1 to Z disable 28% longer than the kit's. The published disable figures follow the other
 characteriser's own definition, which its Liberty file does not state. The published Z capacitance is the mean
 of 8.8 fF rising and 14.5 fF falling, where charz finds 10.5 fF on both edges with the driver off.
 

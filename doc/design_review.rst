@@ -262,10 +262,11 @@ Cases from the review of the back-feed circuit
 A schematic study found a driver (a series PMOS MPS, MP doubled, the pass NMOS and the K pull-down gated by EN) and a
 bias cell (a VDD detector, MK and MKN as an inverter from VBIAS, a rail discharge MD) that met every power-down row on
 the schematic. Its own runs showed five gaps in the benches (S1 to S5), and a review of it found three faults in the
-circuit (C1 to C3). A second study of the bias cell found C4 and C5. The drawn cells take the third study's driver
-(with MENK, MP at L = 0.18 um and MPS in the VDD edge well) and the second study's bias cell (thick-oxide MGN, MKN
-and MC), with MD drawn at 0.3/2 um. The figures in the last column are from the signoff run named in the Results
-section of the Specification, on the extracted netlists.
+circuit (C1 to C3). A second study of the bias cell found C4 and C5. The drawn driver is the third study's (with
+MENK and MPS in the VDD edge well), with its pull-up pre-driver cut down to an inverter of A and MP at 2.8/0.13 um.
+The drawn bias cell is the second study's (thick-oxide MGN, MKN and MC), with MD drawn at 0.3/2 um, MGP at 0.3 um and
+a 4 um leakage pull-up on PB (MDU and MDL). The figures in the last column are from the signoff run named in the
+Results section of the Specification, on the extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -314,7 +315,8 @@ section of the Specification, on the extracted netlists.
    * - C2
      - Under mismatch the study's driver drew up to 5.29 nA in the powerdown bench, 9 of 30 samples above 5 nA.
      - high
-     - MP at L = 0.18 um, and MPS with bulk VDD in the edge well.
+     - MPS with bulk VDD in the edge well, and MP at 2.8 um, whose off current under the pin sets the figure. MP at
+       L = 0.18 um met the row too, but its gate charge failed bus_push.
      - row pd_leak_mc, 30 samples at tt 25 C. Met: 2.50 to 3.11 nA.
    * - C3
      - At ss -40 C a 1 us power-up ramp coupled PB high and kept MB off for about 400 us.

@@ -218,7 +218,7 @@ ipso_wellbias_1
      - GB to VSS, gate PG
    * - MGP
      - sg13_lv_pmos
-     - 0.5 / 0.13
+     - 0.3 / 0.13
      - edge well, lower
      - VDD to PG, gate PB, bulk VDD
    * - MGN
@@ -230,6 +230,11 @@ ipso_wellbias_1
      - sg13_lv_pmos
      - 2.0 / 0.13, two fingers
      - edge well, upper
+     - VDD to PB, gate VDD, bulk VDD
+   * - MDL
+     - sg13_lv_pmos
+     - 2.0 / 0.13, two fingers
+     - edge well, lower
      - VDD to PB, gate VDD, bulk VDD
    * - MDH
      - sg13_hv_nmos
@@ -254,14 +259,18 @@ ipso_wellbias_1
 
 The four thick-oxide devices share one ThickGateOx region in the right column. MKN and MGN share their VSS diffusion
 in the lower strip, MDH sits under the VDD rail with its gate on the rail, and MC is a single finger 1 um wide in the
-upper strip. The right gap is therefore 2.24 um wide (MC's 1.0 um of Activ and NW.d1 on both sides), against 1.80 um
+upper strip. The right gap therefore needs 2.24 um (MC's 1.0 um of Activ and NW.d1 on both sides), against 1.80 um
 for thin oxide. Two fingers of 0.5 um for MC would fit the gap's 0.56 um of Activ room, but the column cannot hold the
-3.06 um stack that they make. MDU needs two fingers, because the edge well holds at most 1.30 um of Activ in a tier.
+3.06 um stack that they make. MDU and MDL need two fingers each, because the edge well holds at most 1.30 um of Activ in a
+tier.
 
-The kept option is 16 sites wide (7.68 um, 58.06 um2, two site-rows). From left to right the width is taken by the
+MDU and MDL together are the 4 um leakage pull-up of PB, split over both tiers of the edge well. Four fingers in the
+upper tier alone made the cell 18 sites wide.
+
+The kept option is 17 sites wide (8.16 um, 61.69 um2, two site-rows). From left to right the width is taken by the
 kit stub (0.38 um), the left gap (1.80 um), the island with one contacted finger (1.43 um), the thick-oxide right
-gap (2.24 um) and the edge well with MDU's two fingers (1.74 um), 7.59 um in all, rounded up to whole sites. The
-figures come from the folding search of ``make layout`` and from ``signoff run`` (ipso_wellbias_1.area_um2).
+gap (2.27 um) and the edge well with MDU above and MGP and MDL below (2.28 um). The figures come from the folding
+search of ``make layout``, the cell's GDS and ``signoff run`` (ipso_wellbias_1.area_um2).
 
 ipso_ebufn_fs_4
 ---------------
@@ -290,16 +299,16 @@ ipso_ebufn_fs_4
      - 0.3 / 1.0
      - left, upper
      - EN clamp, EN to VSS, gate K
-   * - MNAP, MNEP
+   * - MNAP
      - sg13_lv_pmos
      - 0.8 / 0.13
-     - island, upper
-     - NAND pull-ups, VDD to ND, gates A and EN, bulk VBIAS
-   * - MNAN, MNEN
+     - edge well, lower
+     - ND inverter, VDD to ND, gate A, bulk VDD
+   * - MNAN
      - sg13_lv_nmos
      - 1.1 / 0.13
      - right, upper
-     - NAND pull-down, ND to NS to VSS, gates A and EN
+     - ND inverter, ND to VSS, gate A
    * - MRTP, MRAP
      - sg13_lv_pmos
      - 1.2 / 0.13
@@ -328,7 +337,7 @@ ipso_ebufn_fs_4
    * - MKP
      - sg13_lv_pmos
      - 0.3 / 0.13
-     - island, upper, outer strip
+     - island, lower
      - Z to K, gate VDD, bulk VBIAS
    * - MPS
      - sg13_lv_pmos
@@ -337,7 +346,7 @@ ipso_ebufn_fs_4
      - series pull-up, VDD to PS, gate TE_B, bulk VDD
    * - MP
      - sg13_lv_pmos
-     - 4.8 / 0.18, three fingers
+     - 2.8 / 0.13, two fingers
      - island, lower
      - PS to Z, gate GP, bulk VBIAS
    * - MN
@@ -351,18 +360,14 @@ ipso_ebufn_fs_4
      - island, upper
      - gate keeper, Z to GP, gate VDD, bulk VBIAS
 
-MP at L = 0.18 um does not fit the island in four fingers of 1.2 um, whose strip of 2.54 um makes the island 3.16 um
-wide, past the 2.99 um at which the kit's deck draws an implied nBuLay, so the folding search keeps three fingers of
-1.6 um (island strip 1.98 um). MKP beside MP would make that strip 2.52 um, and MKP added to the upper strip would
-make it 2.85 um, so MKP takes an outer strip above the upper strip, and the VBIAS tie sits beside it. The upper strip
-holds the NAND pull-ups, MTP and MPK with their shared ND and GP diffusions (2.34 um, island 2.96 um). MPS fills the
-upper tier of the edge well with four fingers of 1.2 um, and MENP shares its VDD diffusion with the NOR pull-ups in
-the lower tier. MN (two fingers of 0.8 um) and MENK (a horizontal stack) sit in the left column, so the right gap
-keeps its least width.
+MP takes two fingers of 1.4 um, and MKP sits beside it in the lower island strip. The upper strip holds MTP and MPK
+with their shared GP diffusion, so the island is 2.48 um wide. MNAP sits in the edge well with bulk VDD, which the
+topology reader allows because ND is joined to GP only through the pass gate and never follows a bus pin. MPS fills
+the upper tier of the edge well with four fingers of 1.2 um, and MENP shares its VDD diffusion with the NOR pull-ups
+and MNAP in the lower tier. MN (two fingers of 0.8 um) and MENK (a horizontal stack) sit in the left column.
 
-The kept combination is 22 sites wide (10.56 um, 79.83 um2, two site-rows), 2.93 times the area of sg13g2_ebufn_4.
-The columns take the kit stub (0.38 um), the left gap (1.80 um), the island (2.96 um), the right gap (1.80 um) and the
-edge well (2.76 um: NW.c, MPS's 2.34 um strip and 0.11 um to the edge), 9.70 um, which places on 21 sites. It does
-not route there, and the right gap is widened by one site, which gives 22. Against the 19 sites of the driver before
-MPS, the edge well grew by 1.02 um and the router took one site. The figures come from the folding search of
-``make layout`` and from ``signoff run`` (ipso_ebufn_fs_4.area_um2).
+The kept combination is 21 sites wide (10.08 um, 76.20 um2, two site-rows), 2.80 times the area of sg13g2_ebufn_4.
+The columns take the kit stub (0.38 um), the left gap (1.80 um), the island (2.48 um), the right gap (2.15 um) and
+the edge well (3.27 um). The driver with the NAND pre-driver and MP at 4.8 um was 22 sites wide: its island was 2.96 um,
+with MP in three fingers and MKP in an outer strip, and its router took one more site in the right gap. The figures
+come from the folding search of ``make layout``, the cell's GDS and ``signoff run`` (ipso_ebufn_fs_4.area_um2).

@@ -582,9 +582,9 @@ Live edges
 ----------
 
 The rows above hold a dead block. The edges bench holds the live driver at its edges, where the back-feed
-circuit adds three things that the kit's sg13g2_ebufn_4 does not have: MPS cuts the pull-up at the TE_B edge
-itself, GP and K float while the driver is disabled, and the enable path runs through EN, the NAND pre-driver and
-the pass gate.
+circuit adds two things that the kit's sg13g2_ebufn_4 does not have: GP and K float while the driver is disabled,
+with GP held at ND through MTP alone, and MP's gate reaches its full drive at the enable edge only through EN and
+MTN.
 
 .. list-table::
    :header-rows: 1
@@ -729,68 +729,75 @@ ours / sg13g2_ebufn_4's, in ps and mV.
      - 28.7
      - 8.9
 
-enable_glitch and enable_crowbar are met at every point. bus_push fails at every point (1.27 to 1.43) and stays in
-signoff/pending. The drawn driver is slower than the kit's on every edge but the disable with A low: the A to Z
-rise by 41% at tt, 25 C, the enable with A high by three times, because TE_B passes EN, the NAND and the pass gate
-before MP turns on.
+EDGES_SUMMARY
 
-The push past VDD comes from the order of the disable edge. MPS turns off with TE_B itself, while GP still sits at
-0 V. GP rises only after EN has fallen and ND has risen, and by then MTN (gated by EN) is already off, so MTP
-alone drives it, with K floating and pulled up with it, and GP takes about 0.4 ns at tt. The gate charge of MP
-(about 13 fC) then has nowhere to go but Z and PS, which are floating. The kit never swings its data PMOS gate at
-the disable edge, so it pushes only 47 mV there (schematic, tt, 25 C), and its figure comes from A falling while it
-is disabled.
+The pull-up pre-driver is an inverter of A, as in sg13g2_ebufn_4, so ND and GP follow A while the driver is
+disabled, and MPS, gated by TE_B, turns the pull-up off and on at the edge by itself. Z is then pushed past VDD only
+where A falls while the driver is disabled: GP rises, and MP's channel and overlap charge goes into the floating Z
+and PS, as the kit's data PMOS does. The push scales with MP's gate area, which is why MP is 2.8 um wide
+at L = 0.13 um against the kit's 4.48 um. On the schematic at ss, 125 C, the worst point, push_ratio was 1.5 with
+the former MP (4.8 um at L = 0.18 um), 0.93 with 3.2 um and 0.88 with 2.8 um, and the extraction of a layout with
+MP at 3.2 um gave 0.94 to 1.03 over the nine points.
 
-Three changes were worked out on the schematic and are not in the drawn cell. With MGD and MGE added, cellgen's
-router left 12 to 49 clashes after 40 rounds in every placement tried, and the driver with all three changes
-(25 devices, 27 sites) left 59. A router that charges only the clashing part of each wire after ten rounds drew the
-driver with MPS gated by G on 22 sites (branch swap, commit e5a9f06), clean in drc, lvs, pex, lef, abutment and
-original. On its extraction bus_push was met at every point (0.66 to 0.74) and every other row held as above, but
-the disable with A high took 232 ps at tt, 25 C, and the fault builds of well_to_vdd, which place and route the
-patched driver, took about 17 minutes each on a shared 8-core machine, which the 2-core CI cannot afford. It is not
-merged.
+The former pre-driver was a NAND of A and EN. It raised GP at every disable edge after MPS had already turned off,
+and MTP alone drove it, so MP's gate charge went into the floating Z and PS there, and push_ratio was 1.27 to 1.43 on
+the extraction (CI run on a2544a1). The same NAND held the enable with A high back to 3.3 times the kit's delay,
+because TE_B passed EN, the NAND and the pass gate before MP turned on.
+
+GP stays where MTP puts it. While the driver is disabled, MTN and MKN are off, and K floats. It settles where the
+gate current of MTP balances the off current of MKN and the gate current of MENK, and with the bus high also the off
+current of MKP from Z. Operating points of the schematic give the levels below (V, VDD of the corner).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 44 34
+   :widths: 16 14 14 14 14 14 14
 
-   * - Change
-     - Devices
-     - Effect on the schematic at tt, 25 C
-   * - Sizing for delay
-     - MPS 9.6 um (8 fingers), MNAN and MNEN 2.2 um, MTN 2 um, MENP 1.6 um
-     - A to Z rise 179 to 130 ps (kit 125 ps), enable with A high 236 to 177 ps, push_ratio 1.52 to 1.63
-   * - MPS gated by G
-     - MGD, an NMOS diode from TE_B to G (0.3/0.13 um), and MGE, an NMOS from G to VSS gated by EN (0.5/0.13 um)
-     - push_ratio 0.48, disable with A high 39 to 327 ps
-   * - Faster disable
-     - MFP and MFN, a second enable inverter (ENF) for MNEP, MNEN and MGE; MNEV, a bulk-VDD PMOS from VDD to ND gated
-       by ENF (1.6 um); MNT, an NMOS from VDD to ND gated by TE_B (1 um); MENN 0.3/0.6 um, so EN falls late
-     - disable with A high 327 to 75 ps, push_ratio 0.57, A to Z rise 133 ps, enable 207 ps
+   * - Corner, temp
+     - A low, bus high: K
+     - GP
+     - A high, bus high: K
+     - GP
+     - A high, bus low: K
+     - GP
+   * - tt, 25 C
+     - 0.60
+     - 1.20
+     - 0.57
+     - 0.63
+     - 0.006
+     - 0.006
+   * - tt, 125 C
+     - 0.91
+     - 1.20
+     - 0.91
+     - 0.79
+     - 0.011
+     - 0.020
+   * - ss, 125 C
+     - 0.86
+     - 1.08
+     - 0.85
+     - 0.81
+     - 0.35
+     - 0.37
+   * - ff, -40 C
+     - 0.56
+     - 1.32
+     - 0.48
+     - 0.63
+     - 0.12
+     - 0.16
 
-With G, MGD charges G to TE_B less a threshold and MGE pulls it to VSS while the driver is enabled. At the disable
-edge G reaches only about 0.6 V within the first nanosecond, so MPS stays weakly on and holds PS at VDD while GP
-rises, and MP's gate charge goes into the supply. G then creeps up to about 0.2 V below TE_B, so MPS is still cut in
-the held state. The two NMOS draw nothing from TE_B but gate leakage, and with a dead rail their junctions sit
-reverse-biased in the PWell. The output current then falls with GP instead of with MPS, which the faster disable
-wins back: ENF falls one inverter after TE_B and raises ND through MNEV and MNT, while the weak MENN keeps EN, and so
-the whole pass gate, open until GP has followed ND. With all three changes every power-down row held on the
-schematic at the nine points, and the edge rows were met (push_ratio 0.54 to 0.59). A study with MPS moved between
-MP and Z, in the island, cut the push to 91 mV at tt (ratio 0.59) but needs 4.8 um more PMOS in the island, which
-is full.
-
-GP does not drift, as the schematic of the sized driver showed. While the driver is disabled, MTN and MKN are
-off, and K floats. It settles where the gate current of MTP (whose channel sits at ND = VDD) balances the off
-current of MKN and the gate current of MENK, and with the bus high also the off current of MKP from Z. At tt,
-25 C that is 0.38 V with the bus low and 0.60 V with the bus high, reached in about 0.2 ms, and 0.85 to 1.09 V with
-the bus high at 125 C. MTP stays on throughout and holds GP at ND. The bus high is the worse case: K sits high, so
-MTP is weak, and when the bus then falls, Z couples GP down through MP by 0.2 to 0.3 V (to 0.80 V at ss, 125 C),
-and MTP takes time to restore it (0.5 ns at tt, 25 C, 0.6 us at ss, 125 C). An enable edge in that window is what
-the held-high copy sees.
+With A low, MTP passes ND at VDD, so MP stays off and the enable with A low cannot pull the bus up. A bus that
+falls just before that edge couples GP down through MP until MTP restores it, which is the case of the held-high
+copy. With A high and the bus high, GP settles at 0.63 to 0.81 V, where the weak pull of MTP towards ND at 0 V
+balances the leakage from Z through MPK. Z is already high then, so the enable moves nothing. With the bus low GP
+sits at 0.37 V or less. At the enable edge PS rises with MPS and couples GP up by about 0.3 V until EN turns MTN on,
+which is the part of the enable delay that the kit does not have.
 
 The figures are compared with a second run of the same circuit in crates/benchpost/tests/edges.rs, at tt,
 25 C on the schematics. Delays, push, glitch and crowbar charge are read again from the waveforms (within 1 %
-for the delays, 2 % for the levels and 5 % for the charge), and the enable delays differ by more than 10 %, so a
-swapped edge shows. The push is the gate charge of MP shared between Z and PS, so doubling the load to 78 fF
+for the delays, 2 % for the levels and 5 % for the charge), and each pair of delays differs by more than 2 %, twice the
+tolerance, so a swapped edge shows. The push is the gate charge of MP shared between Z and PS, so doubling the load to 78 fF
 must take it to between 0.45 and 0.65 of its value. K after a 1 s transient from a fresh disable with the bus
 high agrees within 10 mV with the operating point that the bench starts from.

@@ -14,8 +14,8 @@ module ipso_ebufn_fs_4 (A, TE_B, Z, VBIAS, VDD, VSS);
   assign Z = (TE_B) ? 1'bz : (A);
 
   specify
-    (A => Z) = (0.1835, 0.1492);
-    (TE_B => Z) = (0.2880, 0.1367, 0.0427, 0.2880, 0.0346, 0.1367);
+    (A => Z) = (0.1431, 0.1360);
+    (TE_B => Z) = (0.1267, 0.1366, 0.0413, 0.1267, 0.0302, 0.1366);
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ MENK EN K VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 m=1
 * pull-up pre-driver
 * ND follows A while disabled too, as in the kit's ebufn: GP then stays put at the disable
 * edge, and MPS alone turns the pull-up off, so MP's gate charge stays out of the floating Z.
-MNAP ND A VDD VBIAS sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+MNAP ND A VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 MNAN ND A VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 m=1
 * NOR pre-driver
 MRTP RS TE_B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
@@ -24,7 +24,7 @@ MKN K EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MKP K VDD Z VBIAS sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 * output stage
 MPS PS TE_B VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 m=1
-MP Z GP PS VBIAS sg13_lv_pmos w=3.2u l=0.13u ng=2 m=1
+MP Z GP PS VBIAS sg13_lv_pmos w=2.8u l=0.13u ng=2 m=1
 MN Z GN VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
 * gate keeper
 MPK GP VDD Z VBIAS sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1

@@ -97,8 +97,8 @@ fn figures_match_their_waveforms() {
     close("a_fall_ps", figure(&log, "a_fall_ps"), a_fall, 0.01);
     close("en_rise_ps", figure(&log, "en_rise_ps"), en_rise, 0.01);
     close("en_fall_ps", figure(&log, "en_fall_ps"), en_fall, 0.01);
-    // a swapped edge must show
-    assert!((en_rise / en_fall - 1.0).abs() > 0.1 && (a_rise / a_fall - 1.0).abs() > 0.02);
+    // a swapped edge must show: each pair lies further apart than twice the 1 % tolerance
+    assert!((en_rise / en_fall - 1.0).abs() > 0.02 && (a_rise / a_fall - 1.0).abs() > 0.02);
 
     // bus levels and charge
     close("push_mv", figure(&log, "push_mv"), (waves.peak("v(z)", 7e-9, 13e-9) - 1.2) * 1e3, 0.02);

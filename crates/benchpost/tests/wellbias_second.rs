@@ -119,7 +119,7 @@ fn wellbias_leak_is_the_sum_of_its_devices() {
     // The gate current of MD, whose gate GB sits at VBIAS, carries about seven tenths of the current into VDD,
     // MB about a quarter and MGP, whose drain PG is lifted by MK's gate current, the rest.
     let log = run_case(&work, "wellbias_devices");
-    let names = ["mb", "mgp", "mdu", "mdh", "md"];
+    let names = ["mb", "mgp", "mdu", "mdl", "mdh", "md"];
     let parts_na: Vec<f64> = names.iter().map(|name| figure(&log, &format!("{name}_current")) * 1e9).collect();
     let sum_na: f64 = parts_na.iter().sum();
     println!("vdd_leak_na {figure_na:.5}, {names:?} alone {parts_na:.5?} nA, sum {sum_na:.5} nA");
@@ -127,7 +127,7 @@ fn wellbias_leak_is_the_sum_of_its_devices() {
     assert!(agrees(figure_na, sum_na), "{figure_na} nA against {sum_na} nA");
 
     // the devices of the old cell's sum, with MD left out
-    let old_na = sum_na - parts_na[4];
+    let old_na = sum_na - parts_na[5];
     assert!(!agrees(figure_na, old_na), "{figure_na} nA also agrees with {old_na} nA, the sum without MD");
     std::fs::remove_dir_all(&work).ok();
 }

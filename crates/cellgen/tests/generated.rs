@@ -208,23 +208,31 @@ fn wide_left_strip_is_refused_with_the_vbias_message() {
 
 #[test]
 fn driver_places_on_twenty_one_sites() {
-    // four MP fingers of 1.2 um at L = 0.18 um make the island 3.16 um wide, past the
-    // implied nBuLay, so MP takes three fingers of 1.6 um
     let top = Topology::read(&repo().join("cells/ipso_ebufn_fs_4/topology.toml")).unwrap();
     let p = kit_profile();
     let mp = top.devices.iter().position(|d| d.name == "MP").unwrap();
     let mut widths = Vec::new();
     for fingers in generate::combinations(&top).unwrap() {
+        let placed = generate::place(&top, &p, &fingers).unwrap();
+        assert_eq!(fingers[mp], 2);
+        assert!(placed.island.1 - placed.island.0 < 2990);
+        widths.push(placed.width);
+    }
+    assert_eq!(widths.iter().min(), Some(&(21 * 480)));
+}
+
+#[test]
+fn island_past_the_nbulay_width_is_refused() {
+    // four MP fingers of 1.2 um at L = 0.18 um make the island 3.16 um wide, three of 1.6 um fit
+    let top = case("outer_strip.toml");
+    let p = kit_profile();
+    let mp = top.devices.iter().position(|d| d.name == "MP").unwrap();
+    for fingers in generate::combinations(&top).unwrap() {
         match generate::place(&top, &p, &fingers) {
-            Ok(placed) => {
-                assert_eq!(fingers[mp], 3);
-                assert!(placed.island.1 - placed.island.0 < 2990);
-                widths.push(placed.width);
-            }
+            Ok(placed) => assert!(fingers[mp] == 3 && placed.island.1 - placed.island.0 < 2990),
             Err(e) => assert!(fingers[mp] == 4 && e.contains("implied nBuLay"), "{e}"),
         }
     }
-    assert_eq!(widths.iter().min(), Some(&(21 * 480)));
 }
 
 /// GatPoly inside a device's Activ.
@@ -312,7 +320,7 @@ fn left_gate_turns_horizontal_one_step_past_the_room() {
 
 #[test]
 fn outer_strip_stacks_above_the_inner_one_with_the_tie_beside_it() {
-    let top = Topology::read(&repo().join("cells/ipso_ebufn_fs_4/topology.toml")).unwrap();
+    let top = case("outer_strip.toml");
     let p = kit_profile();
     let fingers = generate::combinations(&top).unwrap().into_iter().find(|f| generate::place(&top, &p, f).is_ok()).unwrap();
     let placed = generate::place(&top, &p, &fingers).unwrap();

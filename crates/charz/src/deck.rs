@@ -110,7 +110,9 @@ fn header(title: &str, cell: &Cell, netlist: &Path, corner: &Corner, pdk: &Path)
         writeln!(d, "vr_{n} r_{n} 0 pwl(0 0 1 0)").unwrap();
         writeln!(d, "bpull_{n} pull_{n} 0 i=v(g_{n})*(v(pull_{n})-v(r_{n}))").unwrap();
     }
-    writeln!(d, ".option klu method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16").unwrap();
+    // Default solver, not KLU: with KLU the enable with A high stopped with "timestep too small" at tt
+    // where the Z preset lets go, with MP weakly on into a floating PS.
+    writeln!(d, ".option method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16").unwrap();
     d
 }
 

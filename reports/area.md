@@ -6,8 +6,8 @@ Every ipso cell is placed on the double-height site ipso_dbl, which spans two ki
 
 | Cell | Width (um) | Sites | Site-rows | Area (um2) | Area / sg13g2_ebufn_4 |
 |---|---|---|---|---|---|
-| ipso_wellbias_1 | 7.68 | 16 | 2 | 58.06 | 2.13 |
-| ipso_ebufn_fs_4 | 10.56 | 22 | 2 | 79.83 | 2.93 |
+| ipso_wellbias_1 | 8.16 | 17 | 2 | 61.69 | 2.27 |
+| ipso_ebufn_fs_4 | 10.08 | 21 | 2 | 76.20 | 2.80 |
 | sg13g2_einvn_2 | 4.32 | 9 | 1 | 16.33 | 0.60 |
 | sg13g2_ebufn_2 | 4.80 | 10 | 1 | 18.14 | 0.67 |
 | sg13g2_mux2_1 | 4.80 | 10 | 1 | 18.14 | 0.67 |
