@@ -84,9 +84,11 @@ max_capacitance              the largest index load, 300 fF
 
 The disable figures are the only timing that signoff does not simulate again. crates/charz/tests/second_simulation.rs
 compares both at one index point with a deck of its own (tests/cases/charz/disable.sp), which holds Z with an ideal
-source, and the 0 to Z and 1 to Z delays differ by 45% there on the schematic (38.1 and 26.2 ps at its index point), so a swapped edge fails it. The Z
-capacitance is compared with a hand sum of the junction, overlap and fringe charges of the devices on Z and the
-wiring capacitances to Z (crates/views/tests/z_capacitance.rs). The test reads those devices, their geometry and the
+source, and the 0 to Z and 1 to Z delays differ by 51% there on the schematic (37.1 and 24.6 ps at its index point), so a swapped edge fails it. The Z
+capacitance of the state with A low, where GP sits at VDD and MP is off, is compared with a hand sum of the junction,
+overlap and fringe charges of the devices on Z and the wiring capacitances to Z (crates/views/tests/z_capacitance.rs).
+That state is the least of charz's states, the lower end of its rise and fall ranges. With A high, MP is on and joins
+PS to Z, which raises the mean over the states (the ``capacitance`` attribute) and has no hand figure. The test reads those devices, their geometry and the
 wiring from the extraction of the current layout (build/extracted/ipso_ebufn_fs_4.spice), so ``make test`` builds
 the layout and runs ``signoff extract`` first, and a net on Z without a voltage in tests/cases/charz/z_node.toml
 stops it.

@@ -84,13 +84,14 @@ fn backfeed_held_state_matches_an_operating_point() {
     let (volts, pin, into_rail) = (&held[0].rail_v, &held[0].pin, &held[0].rail);
     let row = volts.iter().position(|v| (v - rail).abs() < 1e-6).unwrap_or_else(|| panic!("no sweep point at {rail} V"));
     let (pin_na, rail_na) = (pin[row] * 1e9, into_rail[row] * 1e9);
-    let peak_na = pin.iter().copied().fold(f64::NEG_INFINITY, f64::max) * 1e9;
+    // the window just above the detector's trip, where current from the bus enters the rail
+    let window_na = volts.iter().zip(into_rail).filter(|(v, _)| **v > 0.5).map(|(_, i)| *i).fold(f64::NEG_INFINITY, f64::max) * 1e9;
 
     println!("backfeed held at rail {rail:.2} V: ipin {pin_na:.1} nA, operating point {op_pin_na:.1} nA; irail {rail_na:.1} nA, operating point {op_rail_na:.1} nA");
     assert!(op_rail_na > 0.0 && op_pin_na > op_rail_na);
     assert!((pin_na / op_pin_na - 1.0).abs() < 0.01, "ipin {pin_na} nA against {op_pin_na} nA");
     assert!((rail_na / op_rail_na - 1.0).abs() < 0.01, "irail {rail_na} nA against {op_rail_na} nA");
-    assert!(pin_na > 0.5 * peak_na, "{rail} V is far from the held peak of {peak_na} nA");
+    assert!(rail_na > 0.5 * window_na, "{rail} V is far from the peak of {window_na} nA into the rail above 0.5 V");
     std::fs::remove_dir_all(&work).ok();
 }
 

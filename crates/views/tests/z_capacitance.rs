@@ -569,15 +569,29 @@ fn hand_figure() -> f64 {
 }
 
 /// `capacitance` of one pin of one cell, in pF.
-fn pin_capacitance(path: &Path, cell: &str, pin: &str) -> Result<f64, String> {
+/// The least pin capacitance over the states of the other inputs: the lower ends of the rise and fall
+/// ranges. For the driver that is the state with A low, where GP is at VDD and MP is off.
+fn least_state_capacitance(path: &Path, cell: &str, pin: &str) -> Result<f64, String> {
     let library = views::read_liberty(path)?;
     let pin_group = library
         .group("cell", cell)
         .ok_or_else(|| format!("no cell ({cell})"))?
         .group("pin", pin)
         .ok_or_else(|| format!("cell {cell} has no pin ({pin})"))?;
-    let value = pin_group.simple("capacitance").ok_or_else(|| format!("pin {pin} of {cell} has no capacitance"))?;
-    value.parse().map_err(|_| format!("pin {pin} of {cell}: capacitance '{value}' is not a number"))
+    let mut least = f64::INFINITY;
+    for edge in ["rise", "fall"] {
+        let name = format!("{edge}_capacitance_range");
+        let args = pin_group.complex(&name).ok_or_else(|| format!("pin {pin} of {cell} has no {name}"))?;
+        if args.len() != 2 {
+            return Err(format!("pin {pin} of {cell}: {name} has {} values, not 2", args.len()));
+        }
+        let low: f64 = args[0]
+            .trim()
+            .parse()
+            .map_err(|_| format!("pin {pin} of {cell}: {name} value '{}' is not a number", args[0]))?;
+        least = least.min(low);
+    }
+    Ok(least)
 }
 
 #[test]
@@ -585,10 +599,10 @@ fn hand_figure_agrees_with_liberty() {
     let hand = hand_figure();
 
     let path = repo().join(LIBERTY);
-    let liberty = pin_capacitance(&path, CELL, PIN).unwrap_or_else(|e| panic!("{}: {e}", path.display())) * 1e-12;
+    let liberty = least_state_capacitance(&path, CELL, PIN).unwrap_or_else(|e| panic!("{}: {e}", path.display())) * 1e-12;
     let ratio = hand / liberty;
     println!(
-        "  liberty {:.3} fF, hand / liberty {ratio:.3}",
+        "  liberty, least over the states {:.3} fF, hand / liberty {ratio:.3}",
         liberty * 1e15
     );
     assert!(
@@ -600,13 +614,21 @@ fn hand_figure_agrees_with_liberty() {
 }
 
 #[test]
-fn missing_cell_pin_or_capacitance_fails() {
-    let case = repo().join("tests/cases/views/case.lib");
-    assert_eq!(pin_capacitance(&case, "case_ebufn", "Z").unwrap(), 0.005);
-    assert!(pin_capacitance(&case, "case_none", "Z").is_err());
-    assert!(pin_capacitance(&case, "case_ebufn", "Y").is_err());
-    assert!(pin_capacitance(&case, "case_logic", "A").is_err());
-    assert!(pin_capacitance(&repo().join("tests/cases/views/absent.lib"), CELL, PIN).is_err());
+fn least_state_capacitance_takes_the_lower_edge_and_fails_on_bad_ranges() {
+    let case = repo().join("tests/cases/views/z_ranges.lib");
+    assert_eq!(least_state_capacitance(&case, "case_fall_least", "Z").unwrap(), 0.0061);
+    assert_eq!(least_state_capacitance(&case, "case_rise_least", "Z").unwrap(), 0.0058);
+    for (cell, says) in [
+        ("case_no_fall_range", "has no fall_capacitance_range"),
+        ("case_one_value", "has 1 values, not 2"),
+        ("case_garbled", "is not a number"),
+    ] {
+        let error = least_state_capacitance(&case, cell, "Z").unwrap_err();
+        assert!(error.contains(says), "{cell}: {error}");
+    }
+    assert!(least_state_capacitance(&case, "case_none", "Z").is_err());
+    assert!(least_state_capacitance(&case, "case_fall_least", "Y").is_err());
+    assert!(least_state_capacitance(&repo().join("tests/cases/views/absent.lib"), CELL, PIN).is_err());
 }
 
 #[test]

@@ -1,4 +1,5 @@
-# Net voltages of ipso_ebufn_fs_4 with the driver off at tt (TE_B = 1, VDD = VBIAS = 1.2 V).
+# Net voltages of ipso_ebufn_fs_4 with the driver off and A low at tt (TE_B = 1, A = 0,
+# VDD = VBIAS = 1.2 V), the state of least Z capacitance, where ND and GP sit at VDD.
 # The devices and wiring capacitors on Z are read from the extraction itself, so a net
 # that reaches Z and is missing here stops the test.
 cell = "ipso_ebufn_fs_4"
