@@ -105,7 +105,7 @@ Results
 -------
 
 The figures below are at tt, input slew 18.6 ps and load 39 fF, from the Liberty files that the CI run of .ci/run
-on a clean clone of commit COMMIT built, whose rebuilt check found them equal to the committed ones. Our cell is read from lib/ipso_rail_tt_1p20V_25C.lib and the kit's cells from
+on a clean clone of commit 14a16cb built, whose rebuilt check found them equal to the committed ones. Our cell is read from lib/ipso_rail_tt_1p20V_25C.lib and the kit's cells from
 lib/kit_sg13g2_tt_1p20V_25C.lib. Both come from the same decks and definitions on the netlists that
 ``signoff extract`` writes, so the charz columns stand on the same footing. The kit's published
 sg13g2_stdcell_typ_1p20V_25C.lib comes from another characteriser and is kept as a further column. Its tables are

@@ -50,8 +50,7 @@ Cases from the first review
      - At first none. The plain gate keeper, a reverse-current comparator on MB and MB removed all left the rail at
        0.81 to 0.92 V, because the current flows through MP in weak inversion. The drawn cells now cut the MP branch
        with MPS, gated by TE_B, and block MB with a VDD detector until VDD is near the bus (rows S1 to C5 below).
-     - floatremoval bench, row float_removal. Met at eight of the nine points (5.0 mV or less). It fails at ss -40 C
-       (432 mV) and stays in signoff/pending.
+     - floatremoval bench, row float_removal. Met at all nine points, at most 9.57 mV (ss -40 C).
    * - 4
      - With the pass PMOS gate on Z, a disabled driver left GP one NMOS threshold below VDD while the bus was high. A
        bus at 1.32 V then pushed 15 to 35 uA into a live 1.08 V rail for microseconds, and bus turnaround drew 119 uA
@@ -282,7 +281,7 @@ Results section of the Specification, on the extracted netlists.
      - high
      - Row bias_live: VBIAS within 10 mV of a live VDD with the bus at 0 V and at VDD and the driver enabled and
        disabled, and after a 1 us power-up ramp.
-     - wellbias bench, row bias_live, and the fault detector_stuck (MDH removed), which must fail it. Met at every point (at most 8.4 uV, ff 125 C).
+     - wellbias bench, row bias_live, and the fault detector_stuck (MDH removed), which must fail it. Met at every point (at most 7.5 uV, ff 125 C).
    * - S2
      - A bias cell with hysteresis passed the upward back-feed sweep while the removal bench held the rail at 525 to
        688 mV.
@@ -290,12 +289,12 @@ Results section of the Specification, on the extracted netlists.
      - The held state is swept from 0 V to VDD and back down in one DC sweep, so the way down starts from the state
        of the way up.
      - backfeed bench, held sweep up and down; the second simulation compares the two directions at 0.1 V and 1.1 V.
-       Met. On the extracted netlists only ss -40 C peaks on the way down (1.59 nA at 0.33 V), the effect that fails float_removal there.
+       Met. Every held peak lies at 0 V, where the way up and the way down meet.
    * - S3
      - No swept row held the dead core enabled (TE_B at 0 V, A at the rail), the state of floathold and floatpulse.
      - medium
      - A third control state of the backfeed bench, swept from 0 V to 0.4 V, at the same limits.
-     - backfeed bench, figure pin_on_na. Met: 2.74 nA at tt 25 C, 314 nA at ff 125 C.
+     - backfeed bench, figure pin_enabled_na. Met: 2.93 nA at tt 25 C, 392 nA at ff 125 C.
    * - S4
      - Figures below 1 in their unit (float_hold 0.79 mV) read as "not measured".
      - medium
@@ -311,28 +310,30 @@ Results section of the Specification, on the extracted netlists.
        inverter, because PB only falls to the diode level.
      - high
      - MGN and MKN are thick-oxide NMOS, which stay off at the diode level, judged together with the held sweep.
-     - rows bias_quiescent_typ and bias_quiescent with the backfeed rows. Both met: 0.204 nA at tt 25 C and 94.8 nA at ff 125 C, with the held back-feed peak at 2.6 nA and 666 nA.
+     - rows bias_quiescent_typ and bias_quiescent with the backfeed rows. Both met: 0.310 nA at tt 25 C and 224 nA at ff 125 C, with the held back-feed peak at 2.42 nA and 340 nA.
    * - C2
      - Under mismatch the study's driver drew up to 5.29 nA in the powerdown bench, 9 of 30 samples above 5 nA.
      - high
      - MPS with bulk VDD in the edge well, and MP at 2.8 um, whose off current under the pin sets the figure. MP at
        L = 0.18 um met the row too, but its gate charge failed bus_push.
-     - row pd_leak_mc, 30 samples at tt 25 C. Met: 2.50 to 3.11 nA.
+     - row pd_leak_mc, 30 samples at tt 25 C. Met: 2.51 to 3.28 nA.
    * - C3
      - At ss -40 C a 1 us power-up ramp coupled PB high and kept MB off for about 400 us.
      - high
      - MC, a thick-oxide capacitor, holds PB near VSS during the ramp.
-     - the power-up case of bias_live. Met: at every point VBIAS is within 10 mV of VDD 0.22 to 0.72 us before the ramp ends.
+     - the power-up case of bias_live. Met: at every point VBIAS is within 10 mV of VDD 0.07 to 0.70 us before the ramp ends.
    * - C4
      - With the dead core enabled the driver drew 402 nA at tt 25 C and 5,629 nA at ff 125 C through the keeper
        paths.
      - high
      - MENK pulls EN to VSS while K sits at Z, so MTN and MKN stay off in a dead core.
-     - backfeed bench, enabled dead-core state. Met: 2.74 nA at tt 25 C, 314 nA at ff 125 C.
+     - backfeed bench, enabled dead-core state. Met: 2.93 nA at tt 25 C, 392 nA at ff 125 C.
    * - C5
      - At ss -40 C the rail with the bus low was still falling after 1.6 s, so a transient cannot decide
        float_removal there.
      - medium
      - float_removal compares the highest stable zeros of the downward net-current sweeps with the bus high and low,
        and the transient confirms them where it settles.
-     - floatremoval bench. Fails at ss -40 C (432 mV, the bus-high rail held at 0.44 V by MB, which the cold detector leaves on), listed in signoff/pending. The other eight points lie at 5.0 mV or less.
+     - floatremoval bench. Met at all nine points. At ss -40 C the transients had not settled after 25.6 ms (455 and
+       443 mV, both still falling), so the sweeps decide there (9.57 mV). The former bias cell held that rail at
+       432 mV, because MGP's gate current kept its cold detector tripped. MGP at 0.3 um and a 4 um PB pull-up fixed it.

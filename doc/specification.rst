@@ -59,8 +59,8 @@ Rows
      - wellbias.bias_live_mv
      - 10 mV
      - all, -40 to 125 C
-     - Every p+ source in the island that sits at VDD (MP's source PS while MPS is on, and the NAND
-       pull-ups) is forward-biased into the well when VBIAS sags below a live VDD. 10 mV keeps them off and
+     - Every p+ source in the island that sits at VDD (MP's source PS while MPS is on, and MTP's ND side
+       while A is low) is forward-biased into the well when VBIAS sags below a live VDD. 10 mV keeps them off and
        shows that MB is on, because a bias cell whose detector never trips leaves VBIAS further below VDD at
        eight of the nine points. The power-up case holds a cold detector to the same limit 1 us after the
        ramp.
@@ -261,10 +261,11 @@ The held backfeed sweep down agrees within 1% with the sweep up at rails of 0.1 
 where the bias cell could show hysteresis, for the pin current and for the current into the rail. A broken copy of
 the bench, whose held bus pin hangs on vfold instead of VDD, fails that comparison.
 
-The held state of the backfeed sweep at a rail of 0.67 V, near its peak, agrees within 1% with an operating point of
-the same circuit, for the pin current and for the current into the rail, which the operating point takes as the
-current in through the pin and TE_B less the current through VSS. The gate current from TE_B is about 1% of the
-rail current there, so leaving it out failed the comparison. ``vdd_rise_mv`` and
+The held state of the backfeed sweep at a rail of 0.83 V, just above the detector's trip, where current from the bus
+enters the rail, agrees within 1% with an operating point of the same circuit, for the pin current and for the
+current into the rail, which the operating point takes as the current in through the pin, TE_B and A less the
+current through VSS. The gate current of A is about 1.5% of the 0.23 nA into the rail there, so leaving it out
+failed the comparison. ``vdd_rise_mv`` and
 ``out_rise_mv`` of floatpulse agree within 5% with the peaks of the same block run alone at a 0.5 ns step and read
 from its waveforms. For that comparison the bench starts the second bit 10 mV below VSS, so that a lost start
 subtraction shows. This is a second run of the same circuit, not an independent model of it. A quasi-static check
@@ -292,10 +293,10 @@ schematics, and each comparison also runs a broken copy that must disagree by mo
 Results
 -------
 
-All figures below are from the signoff run of .ci/run on a clean clone of commit a2544a1 (2 cores by taskset,
-with the lock check run), read from the run folders under build/signoff/ipso/spec. They hold the drawn cells on their
-extracted netlists: the driver with MPS gated by TE_B and the bias cell with the thick-oxide detector (see Cell
-layout). Currents are in nA and voltages in mV. The first table holds the locked rows.
+All figures below are from the signoff run of .ci/run on a clean clone of commit 14a16cb (8 cores, with the lock
+check run), read from the run folders under build/signoff/ipso/spec. They hold the drawn cells on their extracted
+netlists: the driver with the ND inverter and MP at 2.8 um, and the bias cell with MGP at 0.3 um and the 4 um PB
+pull-up (see Cell layout). Currents are in nA and voltages in mV. The first table holds the locked rows.
 
 .. list-table::
    :header-rows: 1
@@ -311,76 +312,76 @@ layout). Currents are in nA and voltages in mV. The first table holds the locked
      - out_rise_mv
    * - tt
      - -40
-     - 0.463
+     - 0.462
      - 3.53e7
      - 0.119
-     - 0.881
+     - 0.769
      - 1181
-     - 10.1
+     - 8.34
    * - tt
      - 25
-     - 2.74
+     - 2.93
      - 2.93e7
      - 0.274
-     - 1.17
+     - 1.02
      - 1180
-     - 13
+     - 10
    * - tt
      - 125
-     - 42.7
+     - 44.8
      - 3.20e7
      - 5.3
-     - 2.33
+     - 2.05
      - 1176
-     - 14.3
+     - 11.1
    * - ss
      - -40
-     - 0.05
+     - 0.0429
      - 3.52e7
-     - 0.0309
-     - 0.82
+     - 0.0308
+     - 0.706
      - 1179
-     - 11.2
+     - 9.63
    * - ss
      - 25
-     - 0.218
+     - 0.167
      - 2.92e7
-     - 0.0573
-     - 0.948
+     - 0.0572
+     - 0.806
      - 1177
-     - 13.6
+     - 10.3
    * - ss
      - 125
-     - 6.45
+     - 4.63
      - 3.20e7
      - 0.943
-     - 1.53
+     - 1.27
      - 1174
-     - 15
+     - 11.3
    * - ff
      - -40
-     - 7.29
+     - 9.39
      - 6.00e7
-     - 0.734
-     - 1.18
+     - 0.733
+     - 1.08
      - 1305
-     - 14.1
+     - 11
    * - ff
      - 25
-     - 39.5
+     - 51.4
      - 4.60e7
      - 1.98
-     - 2.41
+     - 2.42
      - 1304
-     - 14.7
+     - 11.3
    * - ff
      - 125
-     - 309
+     - 392
      - 4.39e7
      - 29.6
-     - 5.32
+     - 6.73
      - 1296
-     - 16.7
+     - 13.1
 
 Every locked row is met at every point. The pin of sg13g2_ebufn_2 draws 29 to 60 mA in the same bench, and the
 same dead block built with it is back-powered to within 15 to 26 mV of the pulse level.
@@ -405,108 +406,117 @@ greatest of its three states.
      - removal_mv
    * - tt
      - -40
-     - 0.427 at 0
-     - 0.463 at 0
-     - 0.463 at 0
+     - 0.39 at 0 (down)
+     - 0.462 at 0
+     - 0.462 at 0
      - 3.53e7
      - 0.0127
-     - 0.0116
+     - 0.0102
      - 1.83
      - 1.82
    * - tt
      - 25
-     - 2.6 at 690
-     - 2.74 at 0
-     - 2.74 at 0
+     - 2.42 at 0 (down)
+     - 2.93 at 0
+     - 2.93 at 0
      - 2.93e7
-     - 0.0854
-     - 0.0779
+     - 0.0938
+     - 0.0763
      - 0.0733
-     - 0.00461
+     - 0.003
    * - tt
      - 125
-     - 104 at 780
-     - 42.8 at 20
-     - 43.9 at 70
+     - 39.5 at 0 (down)
+     - 44.8 at 0
+     - 45.6 at 60
      - 3.20e7
-     - 1.42
-     - 1.32
-     - 0.00228
-     - 1.31
+     - 1.43
+     - 1.24
+     - 0.00229
+     - 1.24
    * - ss
      - -40
-     - 1.59 at 330
-     - 0.0438 at 0
-     - 0.0306 at 0
+     - 0.0237 at 0 (down)
+     - 0.0252 at 0
+     - 0.0253 at 100
      - 1.08e7
-     - 0.000945
-     - 440
-     - 8.66
-     - 432
+     - 0.000577
+     - 0.00056
+     - 9.57
+     - 9.57
    * - ss
      - 25
-     - 0.143 at 660
-     - 0.155 at 0
-     - 0.155 at 0
+     - 0.1 at 0
+     - 0.114 at 0
+     - 0.114 at 0
      - 1.26e7
-     - 0.00523
-     - 0.00482
+     - 0.00359
+     - 0.00307
      - 0.312
-     - 0.307
+     - 0.309
    * - ss
      - 125
-     - 15.4 at 750
-     - 5.83 at 10
-     - 5.98 at 70
+     - 3.72 at 0
+     - 4.08 at 0
+     - 4.23 at 70
      - 2.03e7
-     - 0.352
-     - 0.322
-     - 0.00414
-     - 0.317
+     - 0.216
+     - 0.193
+     - 0.00427
+     - 0.189
    * - ff
      - -40
-     - 6.7 at 0
-     - 7.3 at 0
-     - 7.3 at 0
+     - 7.62 at 0
+     - 9.39 at 0
+     - 9.39 at 0
      - 6.00e7
-     - 0.163
-     - 0.149
+     - 0.215
+     - 0.172
      - 0.67
-     - 0.521
+     - 0.498
    * - ff
      - 25
-     - 36.4 at 0
-     - 39.5 at 0
-     - 39.5 at 0
+     - 42.3 at 0 (down)
+     - 51.4 at 0
+     - 51.4 at 0
      - 4.60e7
-     - 1.06
-     - 0.97
+     - 1.4
+     - 1.15
      - 0.0428
-     - 0.928
+     - 1.1
    * - ff
      - 125
-     - 666 at 820
-     - 309 at 0
-     - 314 at 70
+     - 340 at 0 (down)
+     - 392 at 0
+     - 392 at 60
      - 4.39e7
-     - 5.31
-     - 5
-     - 0.00223
-     - 4.99
+     - 6.75
+     - 5.83
+     - 0.00222
+     - 5.83
 
-Every back-feed row is met except float_removal at ss, -40 C. The held state now peaks at 2.6 nA at tt, 25 C
-(26,500 nA before the change) and at 666 nA at ff, 125 C, just above the rail voltage where the detector turns MB
-on. At tt -40 C and ff -40 C and 25 C the peak lies at 0 V, where the driver's floor (MP's off current into the
-dead rail) is all that is left. The dead-core states stay at the powerdown figure, because TE_B at the rail and
-MENK keep the keeper paths shut. At ss, -40 C the held sweep peaks on the way down at 0.33 V, which is the same
-effect as the float_removal miss below.
+Every back-feed row is met at every point. The held state peaks at 0 V at all nine points, 2.42 nA at tt, 25 C
+and 340 nA at ff, 125 C, where the driver's floor (MP's off current into the dead rail) is all that is left. At
+0 V the first point of the held sweep up and the last point down are one rail voltage, and "(down)" there only
+names the direction the picker took. Above the detector's trip the held sweep still shows the window where current
+from the bus enters the rail through MB, but it stays below the floor (0.28 nA into the rail at 0.81 V at tt,
+25 C). The dead-core states stay at the powerdown figure, because TE_B at the rail and MENK keep the keeper paths
+shut.
 
-float_removal fails at ss, -40 C with 432 mV. As the rail falls with the bus high, PB stays low, because every
-current on PB is below 20 fA there, so PG stays high, GB low and MB on. VBIAS then follows the rail, and about 1 nA
-from the bus through the Z junction and MB holds the rail at 0.44 V. The confirming transient had not settled after
-25.6 ms (450 mV with the bus high and 425 mV with it low, both still moving). The row stays in signoff/pending. A
-long-channel NMOS that pulls PG to GS at a low rail fixed this point on the schematic but left tt, -40 C stuck the
-same way, so it was not taken.
+With the ND inverter, a dead core whose A is at the rail while TE_B is held high leaves ND low, so GP can sit low
+at mid rails. The held state of the bench has A at 0 V. A sweep of our own on the extracted netlists of the same layout,
+with A at the rail instead, peaked at the same 0 V value as the bench's held state at all nine points.
+
+float_removal was 432 mV at ss, -40 C in the run on a2544a1. At a cold slow corner every current on PB is a few fA,
+and the gate current of MGP was the largest of them. It pulls PB up while PG is high and reverses once PG starts to
+fall, so it held the detector tripped and MB on as the rail fell with the bus high, and about 1 nA from the bus
+through the Z junction and MB held the rail there. MGP is now at the least width (0.3 um) and the leakage pull-up
+of PB is 4 um (MDU and MDL), so their leakage decides the release. On the schematic the detector now releases a
+falling VDD with the bus high at 0.74 to 0.87 V, against 0.64 to 0.74 V before, read from the step of the
+downward sweeps at the seven points that show one (tt and ff at 125 C show none). In the schematic study a
+resistor from PB to VSS that draws about 3 fA (1e14 ohm) left the former cell stuck at 429 mV at ss, -40 C, and the
+present cell releases the rail with up to about 30 fA (1e13 ohm) and sticks at about 100 fA (3e12 ohm). The
+worst point is now 9.57 mV at ss, -40 C.
 
 .. figure:: backfeed.svg
 
@@ -529,54 +539,54 @@ The wellbias rows hold at every point. bias_live is given in uV, with the case t
      - bias_quiescent_na
    * - tt
      - -40
-     - 0.0282
+     - 0.0374
      - power-up
-     - 0.0251
+     - 0.0262
    * - tt
      - 25
-     - 0.0864
+     - 0.0837
      - power-up
-     - 0.204
+     - 0.31
    * - tt
      - 125
-     - 2.34
+     - 3.62
      - power-up
-     - 14.7
+     - 32.7
    * - ss
      - -40
-     - 0.0289
+     - 0.0222
      - power-up
-     - 0.00492
+     - 0.00491
    * - ss
      - 25
-     - 0.0625
+     - 0.0502
      - power-up
-     - 0.0219
+     - 0.0286
    * - ss
      - 125
-     - 1.29
+     - 0.961
      - power-up
-     - 2.77
+     - 5.98
    * - ff
      - -40
-     - 0.0725
+     - 0.0545
      - power-up
-     - 0.159
+     - 0.197
    * - ff
      - 25
-     - 0.253
+     - 0.255
      - power-up
-     - 1.97
+     - 3.69
    * - ff
      - 125
-     - 8.38
+     - 7.54
      - power-up
-     - 94.8
+     - 224
 
-The 30 mismatch samples of pd_leak_mc lie between 2.50 and 3.11 nA (2.74 nA without mismatch). The fault
+The 30 mismatch samples of pd_leak_mc lie between 2.51 and 3.28 nA (2.93 nA without mismatch). The fault
 detector_stuck, which removes MDH from the bias cell's schematic and layout, leaves PB at VDD and MB off, and
-signoff's faults check runs it against bias_live. On the schematic it failed bias_live at eight of the nine points
-(16 to 243 mV) and drew 10 to 33 uA from the live VDD through MD.
+signoff's faults check runs it against bias_live. On the schematic of the present cell it failed bias_live at eight
+of the nine points (12.8 to 227 mV) and drew 10 to 33 uA from the live VDD through MD.
 
 Live edges
 ----------
@@ -649,93 +659,95 @@ ours / sg13g2_ebufn_4's, in ps and mV.
      - crowbar_fc
    * - tt
      - -40
-     - 177 / 126
-     - 278 / 90.6
-     - 32.2 / 22.4
-     - 162 / 120
-     - 1.35
-     - 25.6
-     - 3.28
+     - 138 / 126
+     - 129 / 90.6
+     - 28.7 / 22.4
+     - 97.5 / 120
+     - 0.809
+     - 24.6
+     - 2.8
    * - tt
      - 25
-     - 182 / 129
-     - 287 / 93.5
-     - 34.3 / 23.6
-     - 165 / 117
-     - 1.41
-     - 24.9
-     - 4.12
+     - 142 / 129
+     - 129 / 93.5
+     - 30.2 / 23.6
+     - 98.4 / 117
+     - 0.838
+     - 24
+     - 3.42
    * - tt
      - 125
-     - 191 / 133
-     - 296 / 94.7
-     - 36.3 / 24.6
-     - 162 / 113
-     - 1.43
-     - 25.7
-     - 7.55
+     - 146 / 133
+     - 126 / 94.7
+     - 31.5 / 24.6
+     - 101 / 113
+     - 0.887
+     - 24.5
+     - 5.66
    * - ss
      - -40
-     - 277 / 201
-     - 444 / 142
-     - 48 / 31.4
-     - 136 / 107
-     - 1.27
-     - 24.4
-     - 3.04
+     - 222 / 201
+     - 229 / 142
+     - 41 / 31.4
+     - 84 / 107
+     - 0.786
+     - 23
+     - 2.6
    * - ss
      - 25
-     - 280 / 203
-     - 451 / 145
-     - 51 / 33.6
-     - 137 / 104
-     - 1.32
-     - 23.5
+     - 225 / 203
+     - 225 / 145
+     - 43.6 / 33.6
+     - 84.5 / 104
+     - 0.812
+     - 22.4
+     - 2.71
+   * - ss
+     - 125
+     - 223 / 202
+     - 206 / 141
+     - 46 / 35.5
+     - 85.9 / 99.9
+     - 0.86
+     - 22.7
+     - 5.86
+   * - ff
+     - -40
+     - 94.1 / 86.6
+     - 82.5 / 62.2
+     - 21 / 16.5
+     - 112 / 136
+     - 0.828
+     - 26.5
      - 3.28
-   * - ss
-     - 125
-     - 283 / 202
-     - 449 / 141
-     - 52.4 / 35.5
-     - 142 / 99.9
-     - 1.42
-     - 23.5
-     - 7.74
-   * - ff
-     - -40
-     - 124 / 86.6
-     - 189 / 62.2
-     - 23.1 / 16.5
-     - 192 / 136
-     - 1.42
-     - 27.5
-     - 3.86
    * - ff
      - 25
-     - 130 / 90
-     - 197 / 64.7
-     - 25 / 17.4
-     - 189 / 133
-     - 1.42
-     - 26.8
-     - 5.5
+     - 97.8 / 90
+     - 84 / 64.7
+     - 21.9 / 17.4
+     - 114 / 133
+     - 0.857
+     - 26.2
+     - 4.55
    * - ff
      - 125
-     - 140 / 95
-     - 208 / 66.4
-     - 27 / 18.4
-     - 183 / 128
-     - 1.42
-     - 28.7
-     - 8.9
+     - 103 / 95
+     - 84.2 / 66.4
+     - 22.9 / 18.4
+     - 111 / 128
+     - 0.864
+     - 27
+     - 6.75
 
-EDGES_SUMMARY
+enable_glitch, enable_crowbar and bus_push are met at every point, bus_push with push_ratio 0.79 to 0.89. Against
+sg13g2_ebufn_4 in the same bench the A to Z rise is 8 to 11% longer, the disable with A high 24 to 31% longer, and
+the enable with A high 1.27 to 1.61 times as long.
 
 The pull-up pre-driver is an inverter of A, as in sg13g2_ebufn_4, so ND and GP follow A while the driver is
 disabled, and MPS, gated by TE_B, turns the pull-up off and on at the edge by itself. Z is then pushed past VDD only
 where A falls while the driver is disabled: GP rises, and MP's channel and overlap charge goes into the floating Z
-and PS, as the kit's data PMOS does. The push scales with MP's gate area, which is why MP is 2.8 um wide
-at L = 0.13 um against the kit's 4.48 um. On the schematic at ss, 125 C, the worst point, push_ratio was 1.5 with
+and PS, as the kit's data PMOS does. The push grows with MP's gate area, which is why MP is 2.8 um wide
+at L = 0.13 um against the kit's 4.48 um. On the schematic at ss, 125 C, its worst point, push_ratio was 1.5 with
 the former MP (4.8 um at L = 0.18 um), 0.93 with 3.2 um and 0.88 with 2.8 um, and the extraction of a layout with
 MP at 3.2 um gave 0.94 to 1.03 over the nine points.
 
