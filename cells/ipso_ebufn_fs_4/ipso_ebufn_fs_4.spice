@@ -7,7 +7,7 @@ MENN EN TE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * K sits at Z only while the rail is dead, so this pulls EN to VSS there and shuts MTN and MKN.
 * Keep it long: at the live enable edge MENP has to overpower it while K is still high.
 MENK EN K VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 m=1
-* pull-up pre-driver
+* ND inverter
 * ND follows A while disabled too, as in the kit's ebufn: GP then stays put at the disable
 * edge, and MPS alone turns the pull-up off, so MP's gate charge stays out of the floating Z.
 MNAP ND A VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1

@@ -568,9 +568,8 @@ fn hand_figure() -> f64 {
     total / SWING
 }
 
-/// `capacitance` of one pin of one cell, in pF.
-/// The least pin capacitance over the states of the other inputs: the lower ends of the rise and fall
-/// ranges. For the driver that is the state with A low, where GP is at VDD and MP is off.
+/// The least pin capacitance over the states of the other inputs, in pF: the lower ends of the rise and
+/// fall ranges. For the driver that is the state with A low, where GP is at VDD and MP is off.
 fn least_state_capacitance(path: &Path, cell: &str, pin: &str) -> Result<f64, String> {
     let library = views::read_liberty(path)?;
     let pin_group = library
