@@ -88,7 +88,8 @@ source, and the 0 to Z and 1 to Z delays differ by 51% there on the schematic (3
 capacitance of the state with A low, where GP sits at VDD and MP is off, is compared with a hand sum of the junction,
 overlap and fringe charges of the devices on Z and the wiring capacitances to Z (crates/views/tests/z_capacitance.rs).
 That state is the least of charz's states, the lower end of its rise and fall ranges. With A high, MP is on and joins
-PS to Z, which raises the mean over the states (the ``capacitance`` attribute) and has no hand figure. The test reads those devices, their geometry and the
+PS to Z, which raises the mean over the states (the ``capacitance`` attribute, 27% above the hand figure) and has no
+hand figure. The comparison with the mean stays as a listed miss. The test reads those devices, their geometry and the
 wiring from the extraction of the current layout (build/extracted/ipso_ebufn_fs_4.spice), so ``make test`` builds
 the layout and runs ``signoff extract`` first, and a net on Z without a voltage in tests/cases/charz/z_node.toml
 stops it.

@@ -265,7 +265,8 @@ The held state of the backfeed sweep at a rail of 0.83 V, just above the detecto
 enters the rail, agrees within 1% with an operating point of the same circuit, for the pin current and for the
 current into the rail, which the operating point takes as the current in through the pin, TE_B and A less the
 current through VSS. The gate current of A is about 1.5% of the 0.23 nA into the rail there, so leaving it out
-failed the comparison. ``vdd_rise_mv`` and
+failed the comparison. The held pin current now peaks at 0 V (2.45 nA on the schematic), and the point at 0.83 V
+carries 0.72 nA, so the comparison no longer stands near the peak that the row reports. That stays as a listed miss. ``vdd_rise_mv`` and
 ``out_rise_mv`` of floatpulse agree within 5% with the peaks of the same block run alone at a 0.5 ns step and read
 from its waveforms. For that comparison the bench starts the second bit 10 mV below VSS, so that a lost start
 subtraction shows. This is a second run of the same circuit, not an independent model of it. A quasi-static check
@@ -810,6 +811,7 @@ which is the part of the enable delay that the kit does not have.
 The figures are compared with a second run of the same circuit in crates/benchpost/tests/edges.rs, at tt,
 25 C on the schematics. Delays, push, glitch and crowbar charge are read again from the waveforms (within 1 %
 for the delays, 2 % for the levels and 5 % for the charge), and each pair of delays differs by more than 2 %, twice the
-tolerance, so a swapped edge shows. The push is the gate charge of MP shared between Z and PS, so doubling the load to 78 fF
+tolerance, so a swapped edge shows. The enable delays were more than 10 % apart with the NAND pre-driver and are now
+8 % apart (113.6 and 123.4 ps), which stays as a listed miss (an ignored test). The push is the gate charge of MP shared between Z and PS, so doubling the load to 78 fF
 must take it to between 0.45 and 0.65 of its value. K after a 1 s transient from a fresh disable with the bus
 high agrees within 10 mV with the operating point that the bench starts from.

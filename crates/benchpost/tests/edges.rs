@@ -110,6 +110,18 @@ fn figures_match_their_waveforms() {
     std::fs::remove_dir_all(&work).ok();
 }
 
+/// The enable delays were more than 10 % apart with the NAND pre-driver. With the ND inverter they lie about 8 %
+/// apart at tt, 25 C, which the test above still tells apart, but no longer by that margin.
+#[test]
+#[ignore = "listed miss: the enable delays lie less than 10 % apart"]
+fn enable_delays_lie_ten_percent_apart() {
+    let work = work("enable_gap");
+    let (_, log) = run_bench(&work, "bench", |deck| deck.to_string());
+    let (en_rise, en_fall) = (figure(&log, "en_rise_ps"), figure(&log, "en_fall_ps"));
+    assert!((en_rise / en_fall - 1.0).abs() > 0.1, "{en_rise} ps against {en_fall} ps");
+    std::fs::remove_dir_all(&work).ok();
+}
+
 #[test]
 fn push_is_charge_shared_with_the_load() {
     // The push is the gate charge of MP shared between Z and PS, so doubling the load should take it to

@@ -71,9 +71,20 @@ fn backfeed_at_zero_rail_matches_powerdown_at_full_pin() {
     std::fs::remove_dir_all(&work).ok();
 }
 
-#[test]
-fn backfeed_held_state_matches_an_operating_point() {
-    let work = work("backfeed_held");
+/// The held state at the rail of its operating-point deck, from the sweep and from the operating point, in nA,
+/// with the greatest pin current of the sweep up and the greatest current into the rail above 0.5 V.
+struct HeldPoint {
+    rail: f64,
+    pin_na: f64,
+    rail_na: f64,
+    op_pin_na: f64,
+    op_rail_na: f64,
+    pin_peak_na: f64,
+    window_na: f64,
+}
+
+fn held_point(tag: &str) -> (PathBuf, HeldPoint) {
+    let work = work(tag);
     let bench = run_bench(&work, "backfeed");
     let (_, log) = run_case(&work, "backfeed_held_op");
     let rail = figure(&log, "rail_voltage");
@@ -83,15 +94,34 @@ fn backfeed_held_state_matches_an_operating_point() {
     let held = read_state(&bench, "held", "ipso_ebufn_fs_4").unwrap();
     let (volts, pin, into_rail) = (&held[0].rail_v, &held[0].pin, &held[0].rail);
     let row = volts.iter().position(|v| (v - rail).abs() < 1e-6).unwrap_or_else(|| panic!("no sweep point at {rail} V"));
-    let (pin_na, rail_na) = (pin[row] * 1e9, into_rail[row] * 1e9);
+    let pin_peak_na = pin.iter().copied().fold(f64::NEG_INFINITY, f64::max) * 1e9;
     // the window just above the detector's trip, where current from the bus enters the rail
     let window_na = volts.iter().zip(into_rail).filter(|(v, _)| **v > 0.5).map(|(_, i)| *i).fold(f64::NEG_INFINITY, f64::max) * 1e9;
+    let point = HeldPoint { rail, pin_na: pin[row] * 1e9, rail_na: into_rail[row] * 1e9, op_pin_na, op_rail_na, pin_peak_na, window_na };
+    (work, point)
+}
 
-    println!("backfeed held at rail {rail:.2} V: ipin {pin_na:.1} nA, operating point {op_pin_na:.1} nA; irail {rail_na:.1} nA, operating point {op_rail_na:.1} nA");
-    assert!(op_rail_na > 0.0 && op_pin_na > op_rail_na);
-    assert!((pin_na / op_pin_na - 1.0).abs() < 0.01, "ipin {pin_na} nA against {op_pin_na} nA");
-    assert!((rail_na / op_rail_na - 1.0).abs() < 0.01, "irail {rail_na} nA against {op_rail_na} nA");
-    assert!(rail_na > 0.5 * window_na, "{rail} V is far from the peak of {window_na} nA into the rail above 0.5 V");
+#[test]
+fn backfeed_held_state_matches_an_operating_point() {
+    let (work, p) = held_point("backfeed_held");
+    println!(
+        "backfeed held at rail {:.2} V: ipin {:.2} nA, operating point {:.2} nA; irail {:.3} nA, operating point {:.3} nA",
+        p.rail, p.pin_na, p.op_pin_na, p.rail_na, p.op_rail_na
+    );
+    assert!(p.op_rail_na > 0.0 && p.op_pin_na > p.op_rail_na);
+    assert!((p.pin_na / p.op_pin_na - 1.0).abs() < 0.01, "ipin {} nA against {} nA", p.pin_na, p.op_pin_na);
+    assert!((p.rail_na / p.op_rail_na - 1.0).abs() < 0.01, "irail {} nA against {} nA", p.rail_na, p.op_rail_na);
+    assert!(p.rail_na > 0.5 * p.window_na, "{} V is far from the peak of {} nA into the rail above 0.5 V", p.rail, p.window_na);
+    std::fs::remove_dir_all(&work).ok();
+}
+
+/// The held pin current peaks at 0 V now, on MP's off current, and no rail where the bus feeds the rail comes
+/// within half of it, so the comparison above no longer stands near the peak that the row reports.
+#[test]
+#[ignore = "listed miss: the held operating point is not near the held pin peak, which sits at 0 V"]
+fn held_operating_point_lies_near_the_pin_peak() {
+    let (work, p) = held_point("backfeed_held_peak");
+    assert!(p.pin_na > 0.5 * p.pin_peak_na, "{} V: {} nA against the held peak of {} nA", p.rail, p.pin_na, p.pin_peak_na);
     std::fs::remove_dir_all(&work).ok();
 }
 

@@ -568,15 +568,26 @@ fn hand_figure() -> f64 {
     total / SWING
 }
 
+fn pin_of<'a>(library: &'a views::Group, cell: &str, pin: &str) -> Result<&'a views::Group, String> {
+    library
+        .group("cell", cell)
+        .ok_or_else(|| format!("no cell ({cell})"))?
+        .group("pin", pin)
+        .ok_or_else(|| format!("cell {cell} has no pin ({pin})"))
+}
+
+/// `capacitance` of one pin of one cell, the mean over the states, in pF.
+fn mean_capacitance(path: &Path, cell: &str, pin: &str) -> Result<f64, String> {
+    let library = views::read_liberty(path)?;
+    let value = pin_of(&library, cell, pin)?.simple("capacitance").ok_or_else(|| format!("pin {pin} of {cell} has no capacitance"))?;
+    value.parse().map_err(|_| format!("pin {pin} of {cell}: capacitance '{value}' is not a number"))
+}
+
 /// The least pin capacitance over the states of the other inputs, in pF: the lower ends of the rise and
 /// fall ranges. For the driver that is the state with A low, where GP is at VDD and MP is off.
 fn least_state_capacitance(path: &Path, cell: &str, pin: &str) -> Result<f64, String> {
     let library = views::read_liberty(path)?;
-    let pin_group = library
-        .group("cell", cell)
-        .ok_or_else(|| format!("no cell ({cell})"))?
-        .group("pin", pin)
-        .ok_or_else(|| format!("cell {cell} has no pin ({pin})"))?;
+    let pin_group = pin_of(&library, cell, pin)?;
     let mut least = f64::INFINITY;
     for edge in ["rise", "fall"] {
         let name = format!("{edge}_capacitance_range");
@@ -610,6 +621,27 @@ fn hand_figure_agrees_with_liberty() {
         hand * 1e15,
         liberty * 1e15
     );
+}
+
+/// With A high, MP is on and joins PS to Z, which the hand figure does not count, so the mean over the states lies
+/// about 27 % above it.
+#[test]
+#[ignore = "listed miss: the state with A high has no hand figure, so the mean capacitance is not matched"]
+fn hand_figure_agrees_with_the_mean_capacitance() {
+    let path = repo().join(LIBERTY);
+    let liberty = mean_capacitance(&path, CELL, PIN).unwrap_or_else(|e| panic!("{}: {e}", path.display())) * 1e-12;
+    let ratio = hand_figure() / liberty;
+    assert!((0.9..=1.1).contains(&ratio), "{CELL} pin {PIN}: hand / mean liberty {ratio:.3}");
+}
+
+#[test]
+fn missing_cell_pin_or_capacitance_fails() {
+    let case = repo().join("tests/cases/views/case.lib");
+    assert_eq!(mean_capacitance(&case, "case_ebufn", "Z").unwrap(), 0.005);
+    assert!(mean_capacitance(&case, "case_none", "Z").is_err());
+    assert!(mean_capacitance(&case, "case_ebufn", "Y").is_err());
+    assert!(mean_capacitance(&case, "case_logic", "A").is_err());
+    assert!(mean_capacitance(&repo().join("tests/cases/views/absent.lib"), CELL, PIN).is_err());
 }
 
 #[test]
