@@ -12,6 +12,7 @@ SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Carg
 TYPICAL := build/lib/ipso_rail_tt_1p20V_25C.lib
 LAYOUT := build/layout.stamp
 EXTRACTED := build/extracted.stamp
+KIT_EXTRACTED := build/kit_extracted.stamp
 
 .PHONY: all views layout extract characterise update test signoff curves clean
 
@@ -37,13 +38,16 @@ $(EXTRACTED): $(LAYOUT) $(wildcard cells/*/*.spice) signoff/ipso.toml
 
 layout: $(LAYOUT)
 
+$(KIT_EXTRACTED): signoff/ipso.toml
+	signoff extract signoff/ipso.toml $(KIT_CELLS)
+	touch $@
+
 extract: $(EXTRACTED)
 
 # Liberty at every corner of signoff/ipso.limits.toml, from the extracted netlists of the last
 # layout, then the kit's three-state cells at tt on the same footing for doc/characterisation.rst,
 # then the Verilog models from the typical Liberty
-characterise: $(EXTRACTED) $(BIN)/charz $(BIN)/views
-	signoff extract signoff/ipso.toml $(KIT_CELLS)
+characterise: $(EXTRACTED) $(KIT_EXTRACTED) $(BIN)/charz $(BIN)/views
 	$(BIN)/charz --jobs $(JOBS) $(CELLS)
 	$(BIN)/charz --jobs $(JOBS) --kit --corner tt $(KIT_CELLS)
 	$(BIN)/views --liberty $(TYPICAL) --out build/verilog $(CELLS)
@@ -55,8 +59,9 @@ update:
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-# the Z capacitance test reads the extracted driver
-test: $(EXTRACTED)
+# the Z capacitance test reads the extracted driver, and the delay calculation test the extracted driver and
+# sg13g2_ebufn_4
+test: $(EXTRACTED) $(KIT_EXTRACTED)
 	cargo test --release --locked --workspace
 
 # the power-down benches read their figures through benchpost
