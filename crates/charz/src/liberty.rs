@@ -72,10 +72,24 @@ fn range(values: &[f64]) -> (f64, f64) {
     (low, high)
 }
 
-fn table(out: &mut String, group: &str, template: &str, grid: &Grid, pick: impl Fn(&Point) -> f64) -> Result<(), String> {
+/// The load index of an output edge: each load with the pin's own capacitance of that edge added, as STA adds
+/// the driving pin's capacitance to its net.
+pub fn load_index(own: f64) -> Vec<f64> {
+    LOADS_PF.iter().map(|load| printed(load + own)).collect()
+}
+
+/// The total capacitance that every table of an output covers, as (min_capacitance, max_capacitance): the
+/// greatest first index and the least last index over the edges.
+pub fn capacitance_limits(own: &[f64]) -> (f64, f64) {
+    let first = own.iter().map(|c| load_index(*c)[0]).fold(f64::NEG_INFINITY, f64::max);
+    let last = own.iter().map(|c| load_index(*c)[LOADS_PF.len() - 1]).fold(f64::INFINITY, f64::min);
+    (first, last)
+}
+
+fn table(out: &mut String, group: &str, template: &str, grid: &Grid, own: f64, pick: impl Fn(&Point) -> f64) -> Result<(), String> {
     writeln!(out, "        {group} ({template}) {{").unwrap();
     writeln!(out, "          index_1 (\"{}\");", list(&SLEWS_NS)).unwrap();
-    writeln!(out, "          index_2 (\"{}\");", list(&LOADS_PF)).unwrap();
+    writeln!(out, "          index_2 (\"{}\");", list(&load_index(own))).unwrap();
     writeln!(out, "          values ( \\").unwrap();
     for (i, row) in grid.iter().enumerate() {
         let values: Vec<f64> = row
@@ -90,11 +104,19 @@ fn table(out: &mut String, group: &str, template: &str, grid: &Grid, pick: impl 
     Ok(())
 }
 
-fn pin_caps(out: &mut String, rising: &[f64], falling: &[f64]) {
+/// A value as the file gives it, so that what STA reads and what the index holds are the same number.
+fn printed(x: f64) -> f64 {
+    number(x).parse().unwrap()
+}
+
+/// Mean capacitance of each edge, and its range over the states of the other inputs. An output's range is the
+/// mean alone, as in the kit, because STA adds the low end of a range to the net in a min analysis and the high
+/// end in a max analysis, and one index cannot hold both.
+fn pin_caps(out: &mut String, rising: &[f64], falling: &[f64], output: bool) {
     let all: Vec<f64> = rising.iter().chain(falling).copied().collect();
     writeln!(out, "      capacitance : {};", number(mean(&all))).unwrap();
     for (edge, values) in [("rise", rising), ("fall", falling)] {
-        let (low, high) = range(values);
+        let (low, high) = if output { (mean(values), mean(values)) } else { range(values) };
         writeln!(out, "      {edge}_capacitance : {};", number(mean(values))).unwrap();
         writeln!(out, "      {edge}_capacitance_range ({}, {});", number(low), number(high)).unwrap();
     }
@@ -186,11 +208,16 @@ pub fn cell_group(cell: &Cell, area: f64, cases: &[Case], results: &Results) -> 
             writeln!(o, "      three_state : \"{t}\";").unwrap();
         }
         writeln!(o, "      related_power_pin : VDD;\n      related_ground_pin : VSS;").unwrap();
-        writeln!(o, "      max_capacitance : {};\n      min_capacitance : {};", number(LOADS_PF[6]), number(LOADS_PF[0])).unwrap();
-        match results.caps.get(&output.pin) {
-            Some((r, f)) => pin_caps(&mut o, r, f),
-            None if output.three_state.is_some() => return Err(format!("{}: no capacitance with the driver off", output.pin)),
-            None => {}
+        // own capacitance of each edge, which every load index of the pin holds
+        let caps = results.caps.get(&output.pin);
+        if caps.is_none() && output.three_state.is_some() {
+            return Err(format!("{}: no capacitance with the driver off", output.pin));
+        }
+        let own = caps.map_or((0.0, 0.0), |(r, f)| (printed(mean(r)), printed(mean(f))));
+        let (min_capacitance, max_capacitance) = capacitance_limits(&[own.0, own.1]);
+        writeln!(o, "      max_capacitance : {};\n      min_capacitance : {};", number(max_capacitance), number(min_capacitance)).unwrap();
+        if let Some((r, f)) = caps {
+            pin_caps(&mut o, r, f, true);
         }
 
         // arcs in a fixed order: related pin, then kind
@@ -210,8 +237,9 @@ pub fn cell_group(cell: &Cell, area: f64, cases: &[Case], results: &Results) -> 
                     .get(&(output.pin.clone(), related.clone(), *kind, rises))
                     .ok_or_else(|| format!("{} from {related}: no tables", output.pin))?;
                 let (delay, transition) = if rises { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") };
-                table(&mut o, delay, "delay_7x7", grid, |p| p.delay)?;
-                table(&mut o, transition, "delay_7x7", grid, |p| p.slew)?;
+                let load = if rises { own.0 } else { own.1 };
+                table(&mut o, delay, "delay_7x7", grid, load, |p| p.delay)?;
+                table(&mut o, transition, "delay_7x7", grid, load, |p| p.slew)?;
             }
             writeln!(o, "      }}").unwrap();
         }
@@ -220,9 +248,9 @@ pub fn cell_group(cell: &Cell, area: f64, cases: &[Case], results: &Results) -> 
                 continue;
             }
             writeln!(o, "      internal_power () {{\n        related_pin : \"{related}\";").unwrap();
-            for (rises, group) in [(true, "rise_power"), (false, "fall_power")] {
+            for (rises, group, load) in [(true, "rise_power", own.0), (false, "fall_power", own.1)] {
                 if let Some(grid) = results.arcs.get(&(output.pin.clone(), related.clone(), *kind, rises)) {
-                    table(&mut o, group, "energy_7x7", grid, |p| p.energy)?;
+                    table(&mut o, group, "energy_7x7", grid, load, |p| p.energy)?;
                 }
             }
             writeln!(o, "      }}").unwrap();
@@ -234,7 +262,7 @@ pub fn cell_group(cell: &Cell, area: f64, cases: &[Case], results: &Results) -> 
         let (r, f) = results.caps.get(input).ok_or_else(|| format!("{input}: no capacitance"))?;
         writeln!(o, "    pin ({input}) {{\n      direction : input;").unwrap();
         writeln!(o, "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n      max_transition : {};", number(SLEWS_NS[6])).unwrap();
-        pin_caps(&mut o, r, f);
+        pin_caps(&mut o, r, f, false);
         writeln!(o, "    }}").unwrap();
     }
     writeln!(o, "  }}").unwrap();
@@ -265,6 +293,29 @@ mod tests {
         assert!((rising - (48e-15 - 12e-18 - 14.4e-15)).abs() < 1e-20, "{rising}");
         let falling = internal_energy(1.2, -40e-15, -10e-9, -10e-9, 1e-9, 10e-15, false);
         assert!((falling - (48e-15 - 12e-18)).abs() < 1e-20, "{falling}");
+    }
+
+    #[test]
+    fn load_index_holds_the_own_capacitance() {
+        assert_eq!(load_index(0.0085), [0.0095, 0.0319, 0.0475, 0.0733, 0.1165, 0.1885, 0.3085]);
+        assert_eq!(load_index(0.0), LOADS_PF);
+    }
+
+    #[test]
+    fn capacitance_limits_hold_in_every_table_in_either_order() {
+        for own in [[0.0085, 0.0072], [0.0072, 0.0085]] {
+            assert_eq!(capacitance_limits(&own), (0.0095, 0.3072), "{own:?}");
+        }
+    }
+
+    #[test]
+    fn output_range_is_the_mean_and_input_range_the_states() {
+        let mut output = String::new();
+        pin_caps(&mut output, &[0.006, 0.010], &[0.007], true);
+        assert!(output.contains("rise_capacitance : 0.008;\n      rise_capacitance_range (0.008, 0.008);"), "{output}");
+        let mut input = String::new();
+        pin_caps(&mut input, &[0.006, 0.010], &[0.007], false);
+        assert!(input.contains("rise_capacitance_range (0.006, 0.01);"), "{input}");
     }
 
     #[test]

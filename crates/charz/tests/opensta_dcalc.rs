@@ -1,4 +1,4 @@
-//! OpenSTA's delay calculation through a driver with 39 fF on its net, against a transient of the extracted cell
+//! OpenSTA's delay calculation through a driver with 39 fF on its net, against transients of the extracted cell
 //! at the same external load. sg13g2_ebufn_4 with the kit's own Liberty is the control.
 
 use charz::cell::subckt_ports;
@@ -16,6 +16,31 @@ const MARGIN_NS: f64 = 0.002;
 const OWN: &str = "ipso_ebufn_fs_4";
 const KIT: &str = "sg13g2_ebufn_4";
 
+/// One output edge of an arc: its name, the title report_dcalc gives it, and the transient that measures it.
+struct Arc {
+    name: &'static str,
+    title: &'static str,
+    deck: Deck,
+}
+
+enum Deck {
+    /// tests/cases/charz/dcalc.sp, A rising then falling with TE_B low
+    Data(&'static str),
+    /// tests/cases/charz/dcalc_enable.sp, TE_B falling with A at `high` and Z held at the other rail before
+    Enable { high: bool },
+}
+
+const A_RISE: Arc = Arc { name: "A rise", title: "A ^ -> Z ^", deck: Deck::Data("rise") };
+const A_FALL: Arc = Arc { name: "A fall", title: "A v -> Z v", deck: Deck::Data("fall") };
+const ENABLE_RISE: Arc = Arc { name: "enable rise", title: "TE_B v -> Z Z1", deck: Deck::Enable { high: true } };
+const ENABLE_FALL: Arc = Arc { name: "enable fall", title: "TE_B v -> Z Z0", deck: Deck::Enable { high: false } };
+
+/// The arcs whose tables signoff's arcs check simulates. The disable arcs have a test of their own.
+const DRIVER: [Arc; 4] = [A_RISE, A_FALL, ENABLE_RISE, ENABLE_FALL];
+const DATA: [Arc; 2] = [A_RISE, A_FALL];
+
+const ANALYSES: [&str; 2] = ["max", "min"];
+
 fn repo() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
 }
@@ -30,6 +55,10 @@ fn work(tag: &str) -> PathBuf {
 
 fn corners() -> Vec<Corner> {
     read_corners(&repo().join("signoff/ipso.limits.toml")).unwrap()
+}
+
+fn only(name: &str) -> Vec<Corner> {
+    corners().into_iter().filter(|c| c.name == name).collect()
 }
 
 /// Our Liberty of a corner, as committed.
@@ -50,22 +79,13 @@ fn kit_liberty(corner: &Corner) -> PathBuf {
     pdk().join(format!("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{name}_{rest}.lib"))
 }
 
-/// What OpenSTA gives for one edge of A to Z.
-#[derive(Clone, Copy, Debug, PartialEq)]
+/// What OpenSTA or a transient gives for one edge, in ns and pF.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
 struct Edge {
-    delay_ns: f64,
-    net_pf: f64,
+    delay: f64,
+    slew: f64,
+    net: f64,
 }
-
-/// Rise and fall of the max analysis, then of the min analysis.
-#[derive(Debug, PartialEq)]
-struct Dcalc {
-    max: [Edge; 2],
-    min: [Edge; 2],
-}
-
-const ANALYSES: [&str; 2] = ["max", "min"];
-const EDGES: [(&str, &str); 2] = [("rise", "A ^ -> Z ^"), ("fall", "A v -> Z v")];
 
 fn value_after(line: &str, key: &str, number: usize) -> Result<Option<f64>, String> {
     let Some((_, text)) = line.split_once(key) else { return Ok(None) };
@@ -76,67 +96,80 @@ fn value_after(line: &str, key: &str, number: usize) -> Result<Option<f64>, Stri
     }
 }
 
-/// Reads the report of `script`: a marker line `dcalc max` or `dcalc min`, then report_dcalc from A to Z.
-fn read_dcalc(text: &str) -> Result<Dcalc, String> {
-    let mut found: [[(Option<f64>, Option<f64>); 2]; 2] = [[(None, None); 2]; 2];
-    let mut seen = [[false; 2]; 2];
-    let (mut analysis, mut edge) = (None, None);
+/// Reads the report of `script`: a marker line `dcalc max` or `dcalc min`, then report_dcalc of each arc. The
+/// result holds each of `arcs` in the max analysis, then in the min analysis.
+fn read_dcalc(text: &str, arcs: &[Arc]) -> Result<[Vec<Edge>; 2], String> {
+    let mut found = vec![[[None::<f64>; 3]; 2]; arcs.len()];
+    let mut seen = vec![[false; 2]; arcs.len()];
+    let (mut analysis, mut arc) = (None::<usize>, None::<usize>);
     for (k, line) in text.lines().enumerate() {
         let number = k + 1;
         let trimmed = line.trim();
         if let Some(name) = trimmed.strip_prefix("dcalc ") {
             let a = ANALYSES.iter().position(|n| *n == name).ok_or(format!("line {number}: unknown analysis '{name}'"))?;
-            if analysis.is_some_and(|previous| previous >= a) || seen[a].iter().any(|s| *s) {
+            if analysis.is_some_and(|previous| previous >= a) {
                 return Err(format!("line {number}: analysis {name} out of order"));
             }
-            (analysis, edge) = (Some(a), None);
+            (analysis, arc) = (Some(a), None);
             continue;
         }
-        if let Some(e) = EDGES.iter().position(|(_, title)| *title == trimmed) {
-            let a = analysis.ok_or(format!("line {number}: {trimmed} before any analysis"))?;
-            if seen[a][e] {
-                return Err(format!("line {number}: {trimmed} twice in the {} analysis", ANALYSES[a]));
+        // a section title such as "A ^ -> Z ^"; arcs not asked for are passed over
+        if trimmed.contains(" -> ") {
+            arc = arcs.iter().position(|x| x.title == trimmed);
+            if let Some(x) = arc {
+                let a = analysis.ok_or(format!("line {number}: {trimmed} before any analysis"))?;
+                if std::mem::replace(&mut seen[x][a], true) {
+                    return Err(format!("line {number}: {trimmed} twice in the {} analysis", ANALYSES[a]));
+                }
             }
-            seen[a][e] = true;
-            edge = Some(e);
             continue;
         }
-        let (Some(a), Some(e)) = (analysis, edge) else { continue };
-        let slot = &mut found[a][e];
+        let (Some(a), Some(x)) = (analysis, arc) else { continue };
+        let slot = &mut found[x][a];
         if let Some(net) = value_after(trimmed, "total_output_net_capacitance =", number)? {
-            slot.1.get_or_insert(net);
+            slot[2].get_or_insert(net);
         }
-        if trimmed.starts_with("Delay =") {
-            let delay = value_after(trimmed, "Delay =", number)?.unwrap();
-            if slot.0.replace(delay).is_some() {
-                return Err(format!("line {number}: a second delay for {} in the {} analysis", EDGES[e].0, ANALYSES[a]));
+        for (key, k) in [("Delay =", 0), ("Slew =", 1)] {
+            if trimmed.starts_with(key) {
+                let value = value_after(trimmed, key, number)?.unwrap();
+                if slot[k].replace(value).is_some() {
+                    return Err(format!("line {number}: a second '{key}' for {} in the {} analysis", arcs[x].name, ANALYSES[a]));
+                }
             }
         }
     }
-    let mut result = [[Edge { delay_ns: 0.0, net_pf: 0.0 }; 2]; 2];
-    for a in 0..2 {
-        for e in 0..2 {
-            let what = format!("{} in the {} analysis", EDGES[e].0, ANALYSES[a]);
-            let (delay, net) = found[a][e];
-            result[a][e] = Edge {
-                delay_ns: delay.ok_or(format!("no delay for {what}"))?,
-                net_pf: net.ok_or(format!("no net capacitance for {what}"))?,
-            };
+    let mut result = [Vec::new(), Vec::new()];
+    for (a, analysis) in ANALYSES.iter().enumerate() {
+        for (x, arc) in arcs.iter().enumerate() {
+            let what = |figure: &str| format!("no {figure} for {} in the {analysis} analysis", arc.name);
+            let [delay, slew, net] = found[x][a];
+            result[a].push(Edge {
+                delay: delay.ok_or(what("delay"))?,
+                slew: slew.ok_or(what("slew"))?,
+                net: net.ok_or(what("net capacitance"))?,
+            });
         }
     }
-    Ok(Dcalc { max: result[0], min: result[1] })
+    Ok(result)
 }
 
 fn script(liberty: &Path) -> String {
-    format!(
-        "read_liberty {}\nread_verilog top.v\nlink_design top\nset_input_transition {SLEW_NS} [get_ports a]\nset_load {LOAD_PF} [get_ports z]\n\
-         puts \"dcalc max\"\nreport_dcalc -from u/A -to u/Z -max -digits 6\nputs \"dcalc min\"\nreport_dcalc -from u/A -to u/Z -min -digits 6\n",
+    let mut text = format!(
+        "read_liberty {}\nread_verilog top.v\nlink_design top\nset_input_transition {SLEW_NS} [get_ports {{a te_b}}]\n\
+         set_load {LOAD_PF} [get_ports z]\n",
         liberty.display()
-    )
+    );
+    for analysis in ANALYSES {
+        text += &format!("puts \"dcalc {analysis}\"\n");
+        for from in ["A", "TE_B"] {
+            text += &format!("report_dcalc -from u/{from} -to u/Z -{analysis} -digits 6\n");
+        }
+    }
+    text
 }
 
 /// Runs `program` (OpenSTA) on one instance of `cell` whose Z drives an output port with 39 fF on it.
-fn opensta(program: &str, liberty: &Path, cell: &str, folder: &Path) -> Result<Dcalc, String> {
+fn opensta(program: &str, liberty: &Path, cell: &str, arcs: &[Arc], folder: &Path) -> Result<[Vec<Edge>; 2], String> {
     std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
     let top = format!(
         "module top (a, te_b, z);\n  input a, te_b;\n  output z;\n  {cell} u (.A(a), .TE_B(te_b), .Z(z));\nendmodule\n"
@@ -155,41 +188,57 @@ fn opensta(program: &str, liberty: &Path, cell: &str, folder: &Path) -> Result<D
     if let Some(line) = text.lines().find(|l| l.starts_with("Error") || l.starts_with("Warning")) {
         return Err(format!("{program}: {line}"));
     }
-    read_dcalc(&text).map_err(|e| format!("{}: {e}", liberty.display()))
+    read_dcalc(&text, arcs).map_err(|e| format!("{}: {e}", liberty.display()))
 }
 
-/// A to Z rise and fall in ns, from a transient of `netlist` at each corner with 39 fF on Z.
-fn transients(cell: &str, netlist: &Path, corners: &[Corner], folder: &Path) -> Vec<Result<(f64, f64), String>> {
-    let ports = match subckt_ports(netlist, cell) {
-        Ok(ports) => ports,
-        Err(e) => return corners.iter().map(|_| Err(e.clone())).collect(),
-    };
+/// The deck of one transient and the names of its delay and slew measures.
+fn deck(arc: &Arc) -> (String, String, String) {
+    let read = |name: &str| std::fs::read_to_string(repo().join("tests/cases/charz").join(name)).unwrap();
+    match arc.deck {
+        Deck::Data(edge) => (read("dcalc.sp"), format!("{edge}_delay"), format!("{edge}_slew")),
+        Deck::Enable { high } => {
+            let (a, z, edge, first, second) = if high { ("VDD", "0", "rise", "0.2", "0.8") } else { ("0", "VDD", "fall", "0.8", "0.2") };
+            let text = read("dcalc_enable.sp")
+                .replace("AVALUE", a)
+                .replace("ZSTART", z)
+                .replace("EDGE", edge)
+                .replace("FIRST", first)
+                .replace("SECOND", second);
+            (text, "enable_delay".into(), "enable_slew".into())
+        }
+    }
+}
+
+/// Each arc's delay and slew, by corner, from transients of `netlist` with 39 fF on Z.
+fn transients(cell: &str, netlist: &Path, corners: &[Corner], arcs: &[Arc], folder: &Path) -> Result<Vec<Vec<Edge>>, String> {
+    let ports = subckt_ports(netlist, cell)?;
     let nodes: Vec<String> = ports.iter().map(|p| p.to_ascii_lowercase()).collect();
     let instance = format!("xdut {} {cell}", nodes.join(" "));
-    let template = std::fs::read_to_string(repo().join("tests/cases/charz/dcalc.sp")).unwrap();
     let models = pdk().join("libs.tech/ngspice/models");
-    let jobs = corners
-        .iter()
-        .map(|corner| Job {
-            folder: folder.join(&corner.name),
-            deck: template
+    let mut jobs = Vec::new();
+    let mut names = Vec::new();
+    for corner in corners {
+        for (k, arc) in arcs.iter().enumerate() {
+            let (text, delay, slew) = deck(arc);
+            let deck = text
                 .replace("MODELS_LV", &models.join("cornerMOSlv.lib").display().to_string())
                 .replace("MODELS_HV", &models.join("cornerMOShv.lib").display().to_string())
                 .replace("PROCESS", &corner.process)
                 .replace("TEMP", &corner.temp.to_string())
                 .replace("VDD", &corner.vdd.to_string())
                 .replace("NETLIST", &netlist.display().to_string())
-                .replace("INSTANCE", &instance),
-        })
-        .collect();
-    let wanted = ["rise_delay".to_string(), "fall_delay".to_string()];
-    run_all(jobs, 2, &pdk())
-        .into_iter()
-        .map(|log| {
-            let values = read_log(&log?, &wanted)?;
-            Ok((values["rise_delay"] * 1e9, values["fall_delay"] * 1e9))
-        })
-        .collect()
+                .replace("INSTANCE", &instance);
+            jobs.push(Job { folder: folder.join(format!("{}_{k}", corner.name)), deck });
+            names.push((corner.name.clone(), arc.name, delay, slew));
+        }
+    }
+    let logs = run_all(jobs, 2, &pdk());
+    let mut result = vec![Vec::new(); corners.len()];
+    for (k, (log, (corner, arc, delay, slew))) in logs.into_iter().zip(names).enumerate() {
+        let values = log.and_then(|log| read_log(&log, &[delay.clone(), slew.clone()])).map_err(|e| format!("{arc} at {corner}: {e}"))?;
+        result[k / arcs.len()].push(Edge { delay: values[&delay] * 1e9, slew: values[&slew] * 1e9, net: LOAD_PF });
+    }
+    Ok(result)
 }
 
 /// Within 5% or 2 ps of the transient.
@@ -198,23 +247,31 @@ fn agrees(sta_ns: f64, spice_ns: f64) -> bool {
     error <= MARGIN_NS || error <= SHARE * spice_ns.abs()
 }
 
-/// Every edge of both analyses against the transient; prints each and returns the ones that miss.
-fn misses(label: &str, dcalc: &Dcalc, spice: (f64, f64)) -> Vec<String> {
+const DELAY: &[&str] = &["delay"];
+const SLEW: &[&str] = &["slew"];
+const BOTH: &[&str] = &["delay", "slew"];
+
+/// Each of `figures` of both analyses against the transients; prints each and returns the ones that miss.
+fn misses(label: &str, arcs: &[Arc], figures: &[&str], dcalc: &[Vec<Edge>; 2], spice: &[Edge]) -> Vec<String> {
     let mut missed = Vec::new();
-    for (analysis, edges) in [("max", &dcalc.max), ("min", &dcalc.min)] {
-        for (k, edge) in edges.iter().enumerate() {
-            let reference = if k == 0 { spice.0 } else { spice.1 };
-            let line = format!(
-                "{label} {} {analysis}: OpenSTA {:.1} ps on {:.2} fF, transient {:.1} ps, {:+.1}%",
-                EDGES[k].0,
-                edge.delay_ns * 1e3,
-                edge.net_pf * 1e3,
-                reference * 1e3,
-                (edge.delay_ns / reference - 1.0) * 100.0
-            );
-            println!("{line}");
-            if !agrees(edge.delay_ns, reference) {
-                missed.push(line);
+    for (analysis, edges) in ANALYSES.iter().zip(dcalc) {
+        for ((arc, edge), reference) in arcs.iter().zip(edges).zip(spice) {
+            for (figure, sta, ngspice) in [("delay", edge.delay, reference.delay), ("slew", edge.slew, reference.slew)] {
+                if !figures.contains(&figure) {
+                    continue;
+                }
+                let line = format!(
+                    "{label} {} {figure} {analysis}: OpenSTA {:.1} ps on {:.2} fF, transient {:.1} ps, {:+.1}%",
+                    arc.name,
+                    sta * 1e3,
+                    edge.net * 1e3,
+                    ngspice * 1e3,
+                    (sta / ngspice - 1.0) * 100.0
+                );
+                println!("{line}");
+                if !agrees(sta, ngspice) {
+                    missed.push(line);
+                }
             }
         }
     }
@@ -222,17 +279,15 @@ fn misses(label: &str, dcalc: &Dcalc, spice: (f64, f64)) -> Vec<String> {
 }
 
 /// Compares each corner of `liberty` for `cell` with transients of its extracted netlist.
-fn compare(tag: &str, cell: &str, corners: &[Corner], liberty: impl Fn(&Corner) -> PathBuf) -> Vec<String> {
+fn compare(tag: &str, cell: &str, corners: &[Corner], arcs: &[Arc], figures: &[&str], liberty: impl Fn(&Corner) -> PathBuf) -> Vec<String> {
     let folder = work(tag);
     let netlist = repo().join(format!("build/extracted/{cell}.spice"));
-    let spice = transients(cell, &netlist, corners, &folder.join("spice"));
+    let spice = transients(cell, &netlist, corners, arcs, &folder.join("spice")).unwrap_or_else(|e| panic!("{cell}: {e}"));
     let mut missed = Vec::new();
     for (corner, spice) in corners.iter().zip(spice) {
-        let spice = spice.unwrap_or_else(|e| panic!("{cell} at {}: {e}", corner.name));
-        let path = liberty(corner);
-        let dcalc = opensta("sta", &path, cell, &folder.join(format!("sta_{}", corner.name)))
+        let dcalc = opensta("sta", &liberty(corner), cell, arcs, &folder.join(format!("sta_{}", corner.name)))
             .unwrap_or_else(|e| panic!("{cell} at {}: {e}", corner.name));
-        missed.extend(misses(&format!("{cell} {}", corner.name), &dcalc, spice));
+        missed.extend(misses(&format!("{cell} {}", corner.name), arcs, figures, &dcalc, &spice));
     }
     std::fs::remove_dir_all(&folder).ok();
     missed
@@ -240,23 +295,31 @@ fn compare(tag: &str, cell: &str, corners: &[Corner], liberty: impl Fn(&Corner) 
 
 #[test]
 fn opensta_reads_our_driver_as_its_transistors() {
-    let missed = compare("own", OWN, &corners(), own_liberty);
+    let missed = compare("own", OWN, &corners(), &DRIVER, BOTH, own_liberty);
     assert!(missed.is_empty(), "outside 5% or 2 ps:\n{}", missed.join("\n"));
 }
 
 #[test]
 fn opensta_reads_the_kit_driver_as_its_transistors_at_tt_and_ss() {
     let corners: Vec<Corner> = corners().into_iter().filter(|c| c.name != "ff").collect();
-    let missed = compare("kit", KIT, &corners, kit_liberty);
+    let missed = compare("kit", KIT, &corners, &DATA, DELAY, kit_liberty);
     assert!(missed.is_empty(), "outside 5% or 2 ps:\n{}", missed.join("\n"));
 }
 
-/// The kit's fast tables give sg13g2_ebufn_4 5 to 7% more delay than a straight-ramp transient of its extraction.
+/// The kit's fast tables give sg13g2_ebufn_4 5 to 7% more A to Z delay than a straight-ramp transient of its
+/// extraction.
 #[test]
 #[ignore = "listed miss: the kit's fast Liberty reads sg13g2_ebufn_4 5 to 7% slower than its extraction"]
 fn opensta_reads_the_kit_driver_as_its_transistors_at_ff() {
-    let corners: Vec<Corner> = corners().into_iter().filter(|c| c.name == "ff").collect();
-    let missed = compare("kit_ff", KIT, &corners, kit_liberty);
+    let missed = compare("kit_ff", KIT, &only("ff"), &DATA, DELAY, kit_liberty);
+    assert!(missed.is_empty(), "outside 5% or 2 ps:\n{}", missed.join("\n"));
+}
+
+/// The kit's slews of sg13g2_ebufn_4 lie 4.7 to 6.7% above a straight-ramp transient of its extraction.
+#[test]
+#[ignore = "listed miss: the kit's Liberty gives sg13g2_ebufn_4 slews more than 5% above its extraction"]
+fn opensta_reads_the_kit_driver_slews_as_its_transistors() {
+    let missed = compare("kit_slew", KIT, &corners(), &DATA, SLEW, kit_liberty);
     assert!(missed.is_empty(), "outside 5% or 2 ps:\n{}", missed.join("\n"));
 }
 
@@ -264,9 +327,9 @@ fn opensta_reads_the_kit_driver_as_its_transistors_at_ff() {
 /// to the net and reads them slow.
 #[test]
 fn tables_on_the_external_load_alone_are_read_slow() {
-    let corners: Vec<Corner> = corners().into_iter().filter(|c| c.name == "tt").collect();
-    let missed = compare("external", OWN, &corners, |_| repo().join("tests/cases/charz/dcalc_external_index.lib"));
-    for wanted in ["rise max", "fall max", "rise min"] {
+    let external = |_: &Corner| repo().join("tests/cases/charz/dcalc_external_index.lib");
+    let missed = compare("external", OWN, &only("tt"), &DATA, DELAY, external);
+    for wanted in ["A rise delay max", "A fall delay max", "A rise delay min"] {
         assert!(missed.iter().any(|m| m.contains(&format!(" {wanted}:"))), "{wanted} was not missed:\n{}", missed.join("\n"));
     }
 }
@@ -288,12 +351,13 @@ fn fixture() -> String {
 }
 
 #[test]
-fn report_is_read_edge_by_edge() {
-    let dcalc = read_dcalc(&fixture()).unwrap();
-    assert_eq!(dcalc.max[0], Edge { delay_ns: 0.162796, net_pf: 0.049913 });
-    assert_eq!(dcalc.max[1], Edge { delay_ns: 0.144858, net_pf: 0.047357 });
-    assert_eq!(dcalc.min[0], Edge { delay_ns: 0.154206, net_pf: 0.045156 });
-    assert_eq!(dcalc.min[1], Edge { delay_ns: 0.142517, net_pf: 0.045157 });
+fn report_is_read_arc_by_arc() {
+    let [max, min] = read_dcalc(&fixture(), &DRIVER).unwrap();
+    assert_eq!(max[0], Edge { delay: 0.162796, slew: 0.145809, net: 0.049913 });
+    assert_eq!(max[1], Edge { delay: 0.144858, slew: 0.083943, net: 0.047357 });
+    assert_eq!(min[0], Edge { delay: 0.154206, slew: 0.133791, net: 0.045156 });
+    assert_eq!(min[1], Edge { delay: 0.142517, slew: 0.081102, net: 0.045157 });
+    assert_eq!((max[2].delay, max[3].delay, min[2].delay, min[3].delay), (0.146136, 0.145582, 0.137671, 0.143229));
 }
 
 #[test]
@@ -303,28 +367,31 @@ fn broken_reports_fail() {
         ("Delay = 0.162796", "Delay = 0.16x796", "unparsed value"),
         ("total_output_net_capacitance = 0.047357", "total_output_net_capacitance = n/a", "unparsed value"),
         ("dcalc min", "dcalc typ", "unknown analysis"),
-        ("A v -> Z v", "A v -> Z ^", "a second delay for rise"),
-        ("Delay = 0.154206", "Slew = 0.154206", "no delay for rise in the min"),
+        ("A v -> Z v", "A ^ -> Z ^", "A ^ -> Z ^ twice in the max analysis"),
+        ("A v -> Z v", "A v -> Z ^", "no delay for A fall in the max"),
+        ("Delay = 0.154206", "Table = 0.154206", "no delay for A rise in the min"),
+        ("Slew = 0.145809", "Table = 0.145809", "no slew for A rise in the max"),
+        ("TE_B v -> Z Z0", "TE_B v -> Z 0Z", "no delay for enable fall in the max"),
     ];
     for (from, to, says) in cases {
         assert!(text.contains(from), "the fixture has no {from:?}");
-        let error = read_dcalc(&text.replacen(from, to, 1)).unwrap_err();
+        let error = read_dcalc(&text.replacen(from, to, 1), &DRIVER).unwrap_err();
         assert!(error.contains(says), "{from:?} to {to:?}: {error}");
     }
     let (max, min) = text.split_once("dcalc min").unwrap();
-    assert!(read_dcalc(&format!("dcalc min{min}{max}")).unwrap_err().contains("out of order"));
-    assert!(read_dcalc(max).unwrap_err().contains("no delay for rise in the min"));
-    assert!(read_dcalc("").is_err());
+    assert!(read_dcalc(&format!("dcalc min{min}{max}"), &DRIVER).unwrap_err().contains("out of order"));
+    assert!(read_dcalc(max, &DRIVER).unwrap_err().contains("no delay for A rise in the min"));
+    assert!(read_dcalc("", &DRIVER).is_err());
 }
 
 #[test]
 fn missing_tool_liberty_or_netlist_fails() {
     let folder = work("broken");
     let corner = &corners()[0];
-    let error = opensta("sta_absent", &own_liberty(corner), OWN, &folder.join("tool")).unwrap_err();
+    let error = opensta("sta_absent", &own_liberty(corner), OWN, &DATA, &folder.join("tool")).unwrap_err();
     assert!(error.contains("sta_absent"), "{error}");
-    assert!(opensta("sta", &folder.join("absent.lib"), OWN, &folder.join("liberty")).is_err());
-    let spice = transients(OWN, &folder.join("absent.spice"), std::slice::from_ref(corner), &folder.join("spice"));
-    assert!(spice[0].is_err());
+    assert!(opensta("sta", &folder.join("absent.lib"), OWN, &DATA, &folder.join("liberty")).is_err());
+    let spice = transients(OWN, &folder.join("absent.spice"), std::slice::from_ref(corner), &DATA, &folder.join("spice"));
+    assert!(spice.is_err());
     std::fs::remove_dir_all(&folder).ok();
 }

@@ -1,6 +1,11 @@
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 
+use charz::cell::Cell;
+use charz::collect::static_results;
+use charz::deck::{static_deck, Corner};
+use charz::liberty::Results;
+use charz::run::{run_one, Job};
 use serde::Deserialize;
 
 const CELL: &str = "ipso_ebufn_fs_4";
@@ -576,51 +581,68 @@ fn pin_of<'a>(library: &'a views::Group, cell: &str, pin: &str) -> Result<&'a vi
         .ok_or_else(|| format!("cell {cell} has no pin ({pin})"))
 }
 
-/// `capacitance` of one pin of one cell, the mean over the states, in pF.
-fn mean_capacitance(path: &Path, cell: &str, pin: &str) -> Result<f64, String> {
+/// One capacitance attribute of one pin of one cell, in pF.
+fn capacitance(path: &Path, cell: &str, pin: &str, name: &str) -> Result<f64, String> {
     let library = views::read_liberty(path)?;
-    let value = pin_of(&library, cell, pin)?.simple("capacitance").ok_or_else(|| format!("pin {pin} of {cell} has no capacitance"))?;
-    value.parse().map_err(|_| format!("pin {pin} of {cell}: capacitance '{value}' is not a number"))
+    let value = pin_of(&library, cell, pin)?.simple(name).ok_or_else(|| format!("pin {pin} of {cell} has no {name}"))?;
+    value.parse().map_err(|_| format!("pin {pin} of {cell}: {name} '{value}' is not a number"))
 }
 
-/// The least pin capacitance over the states of the other inputs, in pF: the lower ends of the rise and
-/// fall ranges. For the driver that is the state with A low, where GP is at VDD and MP is off.
-fn least_state_capacitance(path: &Path, cell: &str, pin: &str) -> Result<f64, String> {
-    let library = views::read_liberty(path)?;
-    let pin_group = pin_of(&library, cell, pin)?;
-    let mut least = f64::INFINITY;
-    for edge in ["rise", "fall"] {
-        let name = format!("{edge}_capacitance_range");
-        let args = pin_group.complex(&name).ok_or_else(|| format!("pin {pin} of {cell} has no {name}"))?;
-        if args.len() != 2 {
-            return Err(format!("pin {pin} of {cell}: {name} has {} values, not 2", args.len()));
-        }
-        let low: f64 = args[0]
-            .trim()
-            .parse()
-            .map_err(|_| format!("pin {pin} of {cell}: {name} value '{}' is not a number", args[0]))?;
-        least = least.min(low);
+/// Z's capacitance in every state of the other inputs with the driver off, rising and falling, in pF, from
+/// charz's own run at tt on `netlist`.
+fn charz_states(netlist: &Path, folder: &Path) -> Result<(Vec<f64>, Vec<f64>), String> {
+    let cell = Cell::read(CELL, &repo().join("cells").join(CELL))?;
+    let corner = Corner { name: "tt".into(), process: "tt".into(), vdd: SWING, temp: 25.0 };
+    let pdk = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set")?).join("ihp-sg13g2");
+    let deck = static_deck(&cell, netlist, &corner, &pdk)?;
+    let log = run_one(&Job { folder: folder.to_path_buf(), deck }, &pdk)?;
+    let mut results = Results::default();
+    static_results(&cell, &corner, &log, &mut results)?;
+    results.caps.remove(PIN).ok_or(format!("no capacitance of {PIN}"))
+}
+
+/// The least capacitance over the states and both edges. For the driver that is the state with A low, where
+/// GP is at VDD and MP is off.
+fn least(rising: &[f64], falling: &[f64]) -> Result<f64, String> {
+    if rising.is_empty() || falling.is_empty() {
+        return Err("a state list is empty".into());
     }
-    Ok(least)
+    Ok(rising.iter().chain(falling).copied().fold(f64::INFINITY, f64::min))
 }
 
-#[test]
-fn hand_figure_agrees_with_liberty() {
-    let hand = hand_figure();
+fn mean(values: &[f64]) -> f64 {
+    values.iter().sum::<f64>() / values.len() as f64
+}
 
-    let path = repo().join(LIBERTY);
-    let liberty = least_state_capacitance(&path, CELL, PIN).unwrap_or_else(|e| panic!("{}: {e}", path.display())) * 1e-12;
-    let ratio = hand / liberty;
-    println!(
-        "  liberty, least over the states {:.3} fF, hand / liberty {ratio:.3}",
-        liberty * 1e15
-    );
+fn scratch(tag: &str) -> PathBuf {
+    std::env::temp_dir().join(format!("views_z_{tag}_{}", std::process::id()))
+}
+
+/// The hand figure against charz's least state, and the Liberty's rise and fall capacitance, which the load
+/// index of Z holds, against the means of charz's states.
+#[test]
+fn hand_figure_agrees_with_charz() {
+    let hand = hand_figure();
+    let folder = scratch("states");
+    let netlist = repo().join("build/extracted").join(format!("{CELL}.spice"));
+    let (rising, falling) = charz_states(&netlist, &folder).unwrap_or_else(|e| panic!("{CELL}: {e}"));
+    std::fs::remove_dir_all(&folder).ok();
+    let least = least(&rising, &falling).unwrap() * 1e-12;
+    let ratio = hand / least;
+    println!("  charz, least over the states {:.3} fF, hand / charz {ratio:.3}", least * 1e15);
     assert!(
         (0.9..=1.1).contains(&ratio),
-        "{CELL} pin {PIN}: hand {:.3} fF against liberty {:.3} fF, ratio {ratio:.3}",
+        "{CELL} pin {PIN}: hand {:.3} fF against charz {:.3} fF, ratio {ratio:.3}",
         hand * 1e15,
-        liberty * 1e15
+        least * 1e15
     );
+
+    let path = repo().join(LIBERTY);
+    for (name, states) in [("rise_capacitance", &rising), ("fall_capacitance", &falling)] {
+        let liberty = capacitance(&path, CELL, PIN, name).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+        println!("  liberty {name} {:.3} fF, charz mean {:.3} fF", liberty * 1e3, mean(states) * 1e3);
+        assert!((liberty / mean(states) - 1.0).abs() < 0.01, "{name}: liberty {liberty} pF against charz {} pF", mean(states));
+    }
 }
 
 /// With A high, MP is on and joins PS to Z, which the hand figure does not count, so the mean over the states lies
@@ -629,37 +651,40 @@ fn hand_figure_agrees_with_liberty() {
 #[ignore = "listed miss: the state with A high has no hand figure, so the mean capacitance is not matched"]
 fn hand_figure_agrees_with_the_mean_capacitance() {
     let path = repo().join(LIBERTY);
-    let liberty = mean_capacitance(&path, CELL, PIN).unwrap_or_else(|e| panic!("{}: {e}", path.display())) * 1e-12;
+    let liberty = capacitance(&path, CELL, PIN, "capacitance").unwrap_or_else(|e| panic!("{}: {e}", path.display())) * 1e-12;
     let ratio = hand_figure() / liberty;
     assert!((0.9..=1.1).contains(&ratio), "{CELL} pin {PIN}: hand / mean liberty {ratio:.3}");
 }
 
 #[test]
-fn missing_cell_pin_or_capacitance_fails() {
+fn missing_or_garbled_capacitance_fails() {
     let case = repo().join("tests/cases/views/case.lib");
-    assert_eq!(mean_capacitance(&case, "case_ebufn", "Z").unwrap(), 0.005);
-    assert!(mean_capacitance(&case, "case_none", "Z").is_err());
-    assert!(mean_capacitance(&case, "case_ebufn", "Y").is_err());
-    assert!(mean_capacitance(&case, "case_logic", "A").is_err());
-    assert!(mean_capacitance(&repo().join("tests/cases/views/absent.lib"), CELL, PIN).is_err());
+    assert_eq!(capacitance(&case, "case_ebufn", "Z", "capacitance").unwrap(), 0.006);
+    assert_eq!(capacitance(&case, "case_ebufn", "Z", "rise_capacitance").unwrap(), 0.005);
+    assert_eq!(capacitance(&case, "case_ebufn", "Z", "fall_capacitance").unwrap(), 0.007);
+    assert!(capacitance(&case, "case_none", "Z", "capacitance").is_err());
+    assert!(capacitance(&case, "case_ebufn", "Y", "capacitance").is_err());
+    assert!(capacitance(&case, "case_logic", "A", "capacitance").is_err());
+    assert!(capacitance(&repo().join("tests/cases/views/absent.lib"), CELL, PIN, "capacitance").is_err());
+
+    let folder = scratch("garbled");
+    std::fs::create_dir_all(&folder).unwrap();
+    let garbled = folder.join("case.lib");
+    std::fs::write(&garbled, read(&case).replacen("rise_capacitance : 0.005;", "rise_capacitance : 0.0x05;", 1)).unwrap();
+    let error = capacitance(&garbled, "case_ebufn", "Z", "rise_capacitance").unwrap_err();
+    assert!(error.contains("is not a number"), "{error}");
+    std::fs::remove_dir_all(&folder).ok();
 }
 
 #[test]
-fn least_state_capacitance_takes_the_lower_edge_and_fails_on_bad_ranges() {
-    let case = repo().join("tests/cases/views/z_ranges.lib");
-    assert_eq!(least_state_capacitance(&case, "case_fall_least", "Z").unwrap(), 0.0061);
-    assert_eq!(least_state_capacitance(&case, "case_rise_least", "Z").unwrap(), 0.0058);
-    for (cell, says) in [
-        ("case_no_fall_range", "has no fall_capacitance_range"),
-        ("case_one_value", "has 1 values, not 2"),
-        ("case_garbled", "is not a number"),
-    ] {
-        let error = least_state_capacitance(&case, cell, "Z").unwrap_err();
-        assert!(error.contains(says), "{cell}: {error}");
-    }
-    assert!(least_state_capacitance(&case, "case_none", "Z").is_err());
-    assert!(least_state_capacitance(&case, "case_fall_least", "Y").is_err());
-    assert!(least_state_capacitance(&repo().join("tests/cases/views/absent.lib"), CELL, PIN).is_err());
+fn least_state_on_either_edge_and_missing_states_fail() {
+    assert_eq!(least(&[0.0062, 0.0109], &[0.0061, 0.0084]).unwrap(), 0.0061);
+    assert_eq!(least(&[0.0058, 0.0109], &[0.0061, 0.0084]).unwrap(), 0.0058);
+    assert!(least(&[], &[0.0061]).is_err());
+    assert!(least(&[0.0061], &[]).is_err());
+    let folder = scratch("absent");
+    assert!(charz_states(&folder.join("absent.spice"), &folder).is_err());
+    std::fs::remove_dir_all(&folder).ok();
 }
 
 #[test]

@@ -1,6 +1,8 @@
 /* Test library for views. Every delay table has distinct entries, and the
-   entry at input slew 0.0186 ns and load 0.039 pF differs between rise and
-   fall and between the enable and disable arcs. */
+   entry at input slew 0.0186 ns and an external load of 0.039 pF differs
+   between rise and fall and between the enable and disable arcs. The tables
+   of case_ebufn's Z index the load with Z's own capacitance of that edge
+   added, 5 fF rising and 7 fF falling, as the kit's three-state cells do. */
 library (views_case) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -49,13 +51,17 @@ library (views_case) {
       direction : output;
       function : "A";
       three_state : "TE_B";
-      capacitance : 0.005;
+      capacitance : 0.006;
+      rise_capacitance : 0.005;
+      fall_capacitance : 0.007;
       max_capacitance : 0.3;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.006, 0.044, 0.0698");
           values ( \
             "0.3100, 0.3200, 0.3300", \
             "0.3400, 0.3500, 0.3600", \
@@ -63,19 +69,23 @@ library (views_case) {
         }
         cell_rise (delay_3x3) {
           index_1 ("0.0186, 0.0966, 0.174");
-          index_2 ("0.001, 0.039, 0.0648");
+          index_2 ("0.006, 0.044, 0.0698");
           values ( \
             "0.0534, 0.0734, 0.1034", \
             "0.0834, 0.1134, 0.1434", \
             "0.1234, 0.1634, 0.2134" );
         }
         cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.008, 0.046, 0.0718");
           values ( \
             "0.0455, 0.0655, 0.0955", \
             "0.0755, 0.1055, 0.1355", \
             "0.1155, 0.1555, 0.2055" );
         }
         fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.008, 0.046, 0.0718");
           values ("0.2100, 0.2200, 0.2300", "0.2400, 0.2500, 0.2600", "0.2700, 0.2800, 0.2900");
         }
       }
@@ -84,12 +94,16 @@ library (views_case) {
         timing_sense : positive_unate;
         timing_type : three_state_disable;
         cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.006, 0.044, 0.0698");
           values ( \
             "0.0223, 0.0423, 0.0723", \
             "0.0523, 0.0823, 0.1123", \
             "0.0923, 0.1323, 0.1823" );
         }
         cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.008, 0.046, 0.0718");
           values ( \
             "0.0168, 0.0368, 0.0668", \
             "0.0468, 0.0768, 0.1068", \
@@ -101,12 +115,16 @@ library (views_case) {
         timing_sense : negative_unate;
         timing_type : three_state_enable;
         cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.006, 0.044, 0.0698");
           values ( \
             "0.0691, 0.0891, 0.1191", \
             "0.0991, 0.1291, 0.1591", \
             "0.1391, 0.1791, 0.2291" );
         }
         cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.0966, 0.174");
+          index_2 ("0.008, 0.046, 0.0718");
           values ( \
             "0.0617, 0.0817, 0.1117", \
             "0.0917, 0.1217, 0.1517", \
