@@ -41,7 +41,7 @@ TE_B rises A = 1       three_state_disable cell_fall (1 to Z)
 ========== =========== =================== ==================
 
 One ngspice run covers every case of a cell at one point of the kit's 7 by 7 index (input slew 18.6 ps to
-2.507 ns, load 1 fF to 300 fF), each case as a transient of its own. One more run per cell and corner measures pin
+2.507 ns, 1 fF to 300 fF on Z), each case as a transient of its own. One more run per cell and corner measures pin
 capacitance and leakage. For the two cells this makes 51 runs per corner, 153 in all, and the three kit cells add
 150 runs at tt. Each run is single-threaded in its own folder under build/charz, and ``--jobs`` sets how many run
 at once. A run that ngspice voids, or a log that lacks any measure or holds an unparsed one, stops charz before any
@@ -58,10 +58,13 @@ Definitions
 -----------
 
 The input is a straight ramp over the whole swing, in slew / 0.6, so that its 20 to 80% time is the index slew.
-Delays run from 50% of the input to 50% of the output, and slews from 20 to 80% of the output. The index load is the
-capacitor on Z. The cell's own capacitance at Z is in the netlist and is not part of the index. The kit's
-sg13g2_ebufn tables are indexed by load plus their own Z capacitance, so at one index value they see a lighter
-external load than ours.
+Delays run from 50% of the input to 50% of the output, and slews from 20 to 80% of the output. The load index of
+an output is the capacitor on it plus the output's own capacitance for the edge of the table: rise_capacitance in the
+tables where Z rises (cell_rise, rise_transition, rise_power) and fall_capacitance where it falls, as in the kit's
+Liberty. STA adds the driving pin's own capacitance to the capacitance of its net, so a net with 39 fF of wiring and
+loads is looked up where the table holds the transient with 39 fF on Z. STA adds the low end of a capacitance range
+in a min analysis and the high end in a max analysis, so Z's rise and fall ranges hold the one value that the index
+holds.
 
 ============================ =======================================================================================
 Figure                       How it is taken
@@ -76,44 +79,60 @@ internal energy              charge from VDD and VBIAS over the transient, times
                              supply currents at the start and the end) and less C V\ :sup:`2` of the load where Z rises.
                              Enable arcs carry the energy of TE_B, and disable arcs carry none.
 pin capacitance              charge over swing of a 100 ps ramp, for both edges and every state of the other inputs.
-                             Z is measured with the driver off (TE_B = 1), driven through 10 mS.
+                             Z is measured with the driver off (TE_B = 1), driven through 10 mS. Each edge's figure is
+                             the mean over the states, and an input's range spans them.
 leakage                      an operating point in every input state, summing the power that every source delivers.
                              cell_leakage_power is the mean of the states.
-max_capacitance              the largest index load, 300 fF
+max_capacitance              the least last index of the output's tables, 300 fF plus the smaller of Z's rise and
+                             fall capacitance, so that STA never reads beyond a table
+min_capacitance              the greatest first index, 1 fF plus the larger of the two
 ============================ =======================================================================================
 
-The disable figures are the only timing that signoff does not simulate again. crates/charz/tests/second_simulation.rs
+signoff's arcs check simulates each delay and slew table with the index value itself on Z, so it reads the tables
+of Z fast by Z's own capacitance, and its delay and slew items of ipso_ebufn_fs_4 stand open in signoff/pending as a
+shortfall of the tool. crates/charz/tests/opensta_dcalc.rs stands in for them. It runs OpenSTA's report_dcalc in a
+max and a min analysis on a net that the cell drives with 39 fF of external load and 18.6 ps ramps, and compares
+the delay and slew of A to Z and of the TE_B enable, both edges, with transients of the extracted cell at the same
+load (tests/cases/charz/dcalc.sp and dcalc_enable.sp), within 5% or 2 ps at tt, ss and ff. With sg13g2_ebufn_4, the
+kit's published Liberty and its extraction, the same comparison of the A to Z delays is the control. In the cargo test
+run on commit 7ea4063 every figure of ours agreed within 0.1%. The control agreed at tt and ss (0.9 to 4.6% above the
+transient) but not at ff (5.2 and 7.1% above), and the kit's slews lay 4.7 to 6.7% above the transients, so both
+stay as listed misses. tests/cases/charz/dcalc_external_index.lib holds the typical tables indexed by the capacitor
+on Z alone, and the comparison must miss on it.
+
+The disable figures are the only timing that signoff does not simulate at all. crates/charz/tests/second_simulation.rs
 compares both at one index point with a deck of its own (tests/cases/charz/disable.sp), which holds Z with an ideal
-source, and the 0 to Z and 1 to Z delays differ by 51% there on the schematic (37.1 and 24.6 ps at its index point), so a swapped edge fails it. The Z
-capacitance of the state with A low, where GP sits at VDD and MP is off, is compared with a hand sum of the junction,
-overlap and fringe charges of the devices on Z and the wiring capacitances to Z (crates/views/tests/z_capacitance.rs).
-That state is the least of charz's states, the lower end of its rise and fall ranges. With A high, MP is on and joins
-PS to Z, which raises the mean over the states (the ``capacitance`` attribute, 27% above the hand figure) and has no
-hand figure. The comparison with the mean stays as a listed miss. The test reads those devices, their geometry and the
-wiring from the extraction of the current layout (build/extracted/ipso_ebufn_fs_4.spice), so ``make test`` builds
-the layout and runs ``signoff extract`` first, and a net on Z without a voltage in tests/cases/charz/z_node.toml
-stops it.
+source, and the 0 to Z and 1 to Z delays differ by 51% there on the schematic (37.1 and 24.6 ps at its index point),
+so a swapped edge fails it. The Z capacitance of the state with A low, where GP sits at VDD and MP is off, is compared
+with a hand sum of the junction, overlap and fringe charges of the devices on Z and the wiring capacitances to Z
+(crates/views/tests/z_capacitance.rs). That state is the least of the states that charz measures. The Liberty gives
+only their mean, so the test runs charz's capacitance deck on the extraction itself, and also holds the Liberty's rise
+and fall capacitance to the means of the states. With A high, MP is on and joins PS to Z, which raises the mean over
+the states (the ``capacitance`` attribute, 27% above the hand figure) and has no hand figure. The comparison with the
+mean stays as a listed miss. The test reads those devices, their geometry and the wiring from the extraction of the
+current layout (build/extracted/ipso_ebufn_fs_4.spice), so ``make test`` builds the layout and runs ``signoff
+extract`` first, and a net on Z without a voltage in tests/cases/charz/z_node.toml stops it.
 
 Verilog
 -------
 
 ``views`` writes verilog/NAME.v with the function as a continuous assignment (``assign Z = (TE_B) ? 1'bz : (A);``)
 and a specify block. Each path delay is the cell_rise or cell_fall table of the typical library at input slew
-18.6 ps and load 39 fF. A three-state path gives six delays in the order 01, 10, 0z, z1, 1z, z0, where z1 and z0 are
-the enable tables, 0z and 1z the disable tables, and 01 and 10 repeat the enable tables.
+18.6 ps and 39 fF of external load, read at 39 fF plus the output's own capacitance of that edge. A three-state path
+gives six delays in the order 01, 10, 0z, z1, 1z, z0, where z1 and z0 are the enable tables, 0z and 1z the disable
+tables, and 01 and 10 repeat the enable tables.
 
 Results
 -------
 
-The figures below are at tt, input slew 18.6 ps and load 39 fF, from the Liberty files that the CI run of .ci/run
-on a clean clone of commit 14a16cb built, whose rebuilt check found them equal to the committed ones. Our cell is read from lib/ipso_rail_tt_1p20V_25C.lib and the kit's cells from
-lib/kit_sg13g2_tt_1p20V_25C.lib. Both come from the same decks and definitions on the netlists that
-``signoff extract`` writes, so the charz columns stand on the same footing. The kit's published
-sg13g2_stdcell_typ_1p20V_25C.lib comes from another characteriser and is kept as a further column. Its tables are
-indexed by load plus the cell's own Z capacitance, so they are read at 18.6 ps and an index of 39 fF plus the Z
-capacitance of the output edge (rise_capacitance where Z rises, fall_capacitance where it falls), which is a 39 fF
-load as in our tables. The value is interpolated linearly between the two nearest index points. For sg13g2_ebufn_4
-this reads the index at 47.8 fF for Z rising and 53.5 fF for Z falling.
+The figures below are at tt, input slew 18.6 ps and 39 fF of external load, from the Liberty files that the CI run
+of .ci/run on a clean clone of commit 7ea4063 built, whose rebuilt check found them equal to the committed ones. Our
+cell is read from lib/ipso_rail_tt_1p20V_25C.lib and the kit's cells from lib/kit_sg13g2_tt_1p20V_25C.lib. Both come
+from the same decks and definitions on the netlists that ``signoff extract`` writes, so the charz columns stand on
+the same footing. The kit's published sg13g2_stdcell_typ_1p20V_25C.lib comes from another characteriser and is kept
+as a further column. Every column is read as STA reads it, at an index of 39 fF plus the output's own capacitance of
+that edge, interpolated linearly between the two nearest index points. For the published sg13g2_ebufn_4 that is
+47.8 fF where Z rises and 53.5 fF where it falls.
 
 ============================== ================ ================ =================
 Figure                         ipso_ebufn_fs_4, sg13g2_ebufn_4,  sg13g2_ebufn_4,

@@ -4,7 +4,8 @@ Design review
 This is the project's own record of the failing cases found by reviewing the plan, each with the fix that the design
 takes (or the reason there is none) and the test or run that covers it. Rows 1 to 10 are the findings of the design
 review of the first plan, rows P1 to P3 those of the review of the placement change, rows B1 to B5 those of
-the review of the back-feed finding, and rows S1 to S5 and C1 to C5 those of the review of the back-feed circuit.
+the review of the back-feed finding, rows S1 to S5 and C1 to C5 those of the review of the back-feed circuit, and row
+V1 a case found in the Liberty views.
 At this point the layout generator, the layouts of the well-bias cell
 ipso_wellbias_1 and the driver ipso_ebufn_fs_4, their Liberty and Verilog views and the power-down benches exist
 (see the Specification), and every cell, bench, fault and block run that is not built yet has its own row in
@@ -337,3 +338,22 @@ Results section of the Specification, on the extracted netlists.
      - floatremoval bench. Met at all nine points. At ss -40 C the transients had not settled after 25.6 ms (455 and
        443 mV, both still falling), so the sweeps decide there (9.57 mV). The former bias cell held that rail at
        432 mV, because MGP's gate current kept its cold detector tripped. MGP at 0.3 um and a 4 um PB pull-up fixed it.
+
+Cases from the views
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - V1
+     - OpenSTA read ipso_ebufn_fs_4 6 to 14% slow, because it adds Z's own capacitance to an index that held only the
+       external load.
+     - high
+     - The index adds Z's own capacitance of each edge, as the kit's.
+     - charz test opensta_dcalc
