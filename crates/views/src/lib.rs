@@ -318,7 +318,7 @@ fn joined_numbers(args: &[String]) -> Result<Vec<f64>, String> {
 fn own_capacitance(pin: &Group, kind: &str) -> Result<f64, String> {
     let edge = if kind == "cell_rise" { "rise_capacitance" } else { "fall_capacitance" };
     let Some(text) = pin.simple(edge).or(pin.simple("capacitance")) else { return Ok(0.0) };
-    numbers(text).ok().and_then(|v| (v.len() == 1).then_some(v[0])).ok_or(format!("line {}: capacitance '{text}' is not a number", pin.line))
+    text.parse().ok().filter(|c: &f64| c.is_finite()).ok_or(format!("line {}: capacitance '{text}' is not a number", pin.line))
 }
 
 /// The delay of one cell_rise or cell_fall table at SLEW and an external LOAD.
